@@ -1,0 +1,273 @@
+* I mixer with its transconductor: gain, IM2 and trim, IM3, DAC sweep
+.param vdd=1.8
+.param vamp=30m
+.param flo=940e6 f1=970e6 f2=980e6 tlo={1/flo} tstart=1n
+.csparam vamp_c={vamp}
+
+vdd VDD 0 {vdd}
+
+* two tones, differential at the gates through the balun's output coupling
+vs1 s1 0 sin(0 {vamp} {f1})
+vs2 vd s1 sin(0 {vamp} {f2})
+esp srcp 0 vd 0 0.5
+esn srcn 0 vd 0 -0.5
+ccp srcp INP 2.3p
+ccn srcn INN 2.3p
+
+* LO: 0.5 V in the operating point, square wave from tstart
+vlp1 lop1 0 pulse(0 1 {tstart} 50p 50p {tlo/2-50p} {tlo})
+vlp2 lop2 lop1 pwl(0 0.5 {tstart} 0.5 {tstart+50p} 0)
+rlp lop2 LOPIN 50
+vln1 lon1 0 pulse(1 0 {tstart} 50p 50p {tlo/2-50p} {tlo})
+vln2 lon2 lon1 pwl(0 -0.5 {tstart} -0.5 {tstart+50p} 0)
+rln lon2 LONIN 50
+
+* references
+igm VDD IBGM 50u
+ibc IBC 0 50u
+ilo VDD IBLO 50u
+
+* trim pins
+vt5 t5s 0 dc 0
+vt4 t4s 0 dc 0
+vt3 t3s 0 dc 0
+vt2 t2s 0 dc 0
+vt1 t1s 0 dc 0
+vt0 t0s 0 dc 0
+rt5 t5s T5 1k
+rt4 t4s T4 1k
+rt3 t3s T3 1k
+rt2 t2s T2 1k
+rt1 t1s T1 1k
+rt0 t0s T0 1k
+
+xdut VDD 0 INP INN LOPIN LONIN BBP BBN IBGM IBC IBLO T5 T4 T3 T2 T1 T0 mixer_i
+
+* baseband load
+rbb BBP BBN 10k
+cbb BBP BBN 1p
+
+.save v(BBP) v(BBN) v(INP) v(INN) v(IBC) v(IBGM) v(IBLO) v(xdut.xcore.xcore.ibd) v(xdut.gate_p) v(xdut.gate_n) v(xdut.drain_p) v(xdut.drain_n)
+.save @m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
+
+.control
+set num_threads=1
+
+* operating point at the LO crossing
+op
+let gate_dc = v(inp)
+let lo_gate_cm = v(xdut.gate_p)
+let bb_cm = (v(bbp)+v(bbn))/2
+let drain_dc = v(xdut.drain_p)
+let ib_core = v(ibc)
+let ib_units = v(xdut.xcore.xcore.ibd)
+let gm_id_ma = 1000*@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
+let gm_margin = @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin = @m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let boost_ma = -1000*@m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[id]
+let unit_ua = -1e6*@m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8[id]
+let unit_margin = abs(@m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8[vdsat])
+let cross_switch_margin = @m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
+let cross_switch_ma = 1000*@m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[id]
+let boost_margin = abs(@m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vdsat])
+print gate_dc lo_gate_cm bb_cm drain_dc ib_core ib_units gm_id_ma gm_margin tail_margin boost_ma unit_ua unit_margin cross_switch_margin cross_switch_ma boost_margin
+show m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8 m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xcore.xmbd.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8 : id vgs vds vth vdsat
+
+* two-tone transients at codes 0, +16, -16 and the nearest null code; windows 80 to 180 ns
+* and 100 to 200 ns hold whole periods of every product
+foreach case 0 1 2 3
+  set tag = c0
+  if $case = 1
+    alter vt4 dc = 1.8
+    set tag = p16
+  end
+  if $case = 2
+    alter vt5 dc = 1.8
+    set tag = m16
+  end
+  if $case = 3
+    set tag = null
+  end
+  tran 10p 200n 80n
+  rusage trantime
+  linearize v(bbp) v(bbn) v(inp) v(inn) v(xdut.gate_p) v(xdut.gate_n) v(xdut.drain_p) @m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
+  let vo = v(bbp) - v(bbn)
+  let ta = time[0,9999]
+  let tb = time[2000,11999]
+
+* The DAC gate filter and the LO bias still drift slowly, so a straight line is fitted
+* together with the 10 MHz pair and taken out of each window.
+  let tc = ta - mean(ta)
+  let cw = cos(2*pi*10e6*ta)
+  let sw = sin(2*pi*10e6*ta)
+  let tcp = tc - 2*mean(tc*cw)*cw - 2*mean(tc*sw)*sw
+  let va = vo[0,9999]
+  let va = va - mean(va*tcp)/mean(tc*tcp)*tc
+  let im2_re = 2*mean(va*cw)
+  let im2_im = -2*mean(va*sw)
+  let tc = tb - mean(tb)
+  let cw = cos(2*pi*10e6*tb)
+  let sw = sin(2*pi*10e6*tb)
+  let tcp = tc - 2*mean(tc*cw)*cw - 2*mean(tc*sw)*sw
+  let vb = vo[2000,11999]
+  let vb = vb - mean(vb*tcp)/mean(tc*tcp)*tc
+  let im2_re_late = 2*mean(vb*cw)
+  let im2_im_late = -2*mean(vb*sw)
+  let im2_amp = sqrt(im2_re^2 + im2_im^2)
+  let im2_late_amp = sqrt(im2_re_late^2 + im2_im_late^2)
+  echo "im2_re_$tag = $&im2_re"
+  echo "im2_im_$tag = $&im2_im"
+  echo "im2_amp_$tag = $&im2_amp"
+  echo "im2_late_amp_$tag = $&im2_late_amp"
+  echo "im2_re_late_$tag = $&im2_re_late"
+  echo "im2_im_late_$tag = $&im2_im_late"
+  set re_$tag = "$&im2_re"
+  set im_$tag = "$&im2_im"
+  set amp_$tag = "$&im2_amp"
+  if $case = 0
+    let vg = (v(inp) - v(inn))[0,9999]
+    let gate_amp = sqrt((2*mean(vg*cos(2*pi*970e6*ta)))^2 + (2*mean(vg*sin(2*pi*970e6*ta)))^2)
+    let if30 = sqrt((2*mean(va*cos(2*pi*30e6*ta)))^2 + (2*mean(va*sin(2*pi*30e6*ta)))^2)
+    let if40 = sqrt((2*mean(va*cos(2*pi*40e6*ta)))^2 + (2*mean(va*sin(2*pi*40e6*ta)))^2)
+    let im3_20 = sqrt((2*mean(va*cos(2*pi*20e6*ta)))^2 + (2*mean(va*sin(2*pi*20e6*ta)))^2)
+    let im3_50 = sqrt((2*mean(va*cos(2*pi*50e6*ta)))^2 + (2*mean(va*sin(2*pi*50e6*ta)))^2)
+    let conv_gain_db = 20*log10(if30/gate_amp)
+    let iip3_gate_v = gate_amp*sqrt(0.5*(if30 + if40)/max(im3_20, im3_50))
+    let iip3_rfin_dbm = 20*log10(iip3_gate_v/0.03) - 40
+    let vdc = mean(va)
+    let vgd = (v(xdut.gate_p) - v(xdut.gate_n))[0,9999]
+    let lo_gate_amp = vecmax(vgd)/2
+    print gate_amp if30 if40 im3_20 im3_50 conv_gain_db iip3_gate_v iip3_rfin_dbm vdc lo_gate_amp
+    set if30_c0 = "$&if30"
+    set gate_amp_c0 = "$&gate_amp"
+
+*   switch margin near the LO peak, where gate_p is within 5 % of its highest
+    let near_peak = vgd gt 0.95*vecmax(vgd)
+    let vds_q1 = (v(bbp) - v(xdut.drain_p))[0,9999]
+    let q1_margin = vds_q1 - @m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat][0,9999]
+    let peak_switch_margin = vecmin(q1_margin + 10*(1 - near_peak))
+    let peak_gate = vecmax(v(xdut.gate_p)[0,9999])
+    let peak_drain = vecmax(v(xdut.drain_p)[0,9999]*near_peak)
+    let vds_q1_min = vecmin(vds_q1 + 10*(1 - near_peak))
+    print peak_gate peak_drain vds_q1_min peak_switch_margin
+  end
+  if $case = 2
+
+*   trim slope and the code nearest the null of the linear IM2 phasor
+    let slope_re = ($re_p16 - $re_m16)/32
+    let slope_im = ($im_p16 - $im_m16)/32
+    let slope_mag = sqrt(slope_re^2 + slope_im^2)
+    let null_code = -($re_c0*slope_re + $im_c0*slope_im)/slope_mag^2
+    let code = floor(null_code + 0.5)
+    let code = code - (code gt 31)*(code - 31) - (code lt -32)*(code + 32)
+    let lin_re = $re_c0 + code*slope_re
+    let lin_im = $im_c0 + code*slope_im
+    let im2_linear_trimmed = sqrt(lin_re^2 + lin_im^2)
+    let tp = code + 64*(code lt 0)
+    let b0 = 1.8*(tp - 2*floor(tp/2))
+    let b1 = 1.8*(floor(tp/2) - 2*floor(tp/4))
+    let b2 = 1.8*(floor(tp/4) - 2*floor(tp/8))
+    let b3 = 1.8*(floor(tp/8) - 2*floor(tp/16))
+    let b4 = 1.8*(floor(tp/16) - 2*floor(tp/32))
+    let b5 = 1.8*floor(tp/32)
+    set null_code = "$&null_code"
+    set code = "$&code"
+    set slope_re = "$&slope_re"
+    set slope_im = "$&slope_im"
+    set im2_linear_trimmed = "$&im2_linear_trimmed"
+    alter vt0 dc = $&b0
+    alter vt1 dc = $&b1
+    alter vt2 dc = $&b2
+    alter vt3 dc = $&b3
+    alter vt4 dc = $&b4
+    alter vt5 dc = $&b5
+  end
+  setplot const
+end
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+alter vt4 dc = 0
+alter vt5 dc = 0
+
+* trim figures; IIP2 to RFIN takes 30 mV at the gates for -40 dBm
+let im2_slope_uv_per_code = 1e6*sqrt(($slope_re)^2 + ($slope_im)^2)
+let im2_slope_deg = 180/pi*ph($slope_re + j($slope_im))
+let im2_c0_uv = 1e6*$amp_c0
+let im2_c0_deg = 180/pi*ph($re_c0 + j($im_c0))
+let axis_angle = ph($slope_re + j($slope_im)) - ph($re_c0 + j($im_c0))
+let axis_error_deg = 180/pi*atan(abs(sin(axis_angle))/abs(cos(axis_angle)))
+let im2_even_uv = 1e6*sqrt(($re_p16 + $re_m16)^2 + ($im_p16 + $im_m16)^2)/2
+let im2_null_code = $null_code
+let im2_trim_code = $code
+let im2_linear_trimmed_uv = 1e6*$im2_linear_trimmed
+let im2_trimmed_uv = 1e6*$amp_null
+let trim_gain_db = 20*log10($amp_c0/$amp_null)
+let iip2_rfin_dbm_c0 = 20*log10($if30_c0/$amp_c0) - 40
+let iip2_rfin_dbm_trimmed = 20*log10($if30_c0/$amp_null) - 40
+let iip2_rfin_dbm_half_lsb = 20*log10($if30_c0/(0.5*1e-6*im2_slope_uv_per_code)) - 40
+let iip2_gate_v_c0 = $gate_amp_c0*$if30_c0/$amp_c0
+let iip2_gate_v_trimmed = $gate_amp_c0*$if30_c0/$amp_null
+print im2_slope_uv_per_code im2_slope_deg im2_c0_uv im2_c0_deg axis_error_deg im2_even_uv
+print im2_null_code im2_trim_code im2_linear_trimmed_uv im2_trimmed_uv trim_gain_db
+print iip2_rfin_dbm_c0 iip2_rfin_dbm_trimmed iip2_rfin_dbm_half_lsb iip2_gate_v_c0 iip2_gate_v_trimmed
+
+* DAC sweep over every code, LO pins at DC: endpoints first, then every code against
+* the line through them
+set maxdev = 0
+set totmax = 0
+set totmin = 1
+foreach pass 0 1
+  if $pass = 0
+    set codes = ( -32 31 )
+  else
+    set codes = ( -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
+  end
+  foreach c $codes
+    let tp = $c + 64*($c lt 0)
+    let b0 = 1.8*(tp - 2*floor(tp/2))
+    let b1 = 1.8*(floor(tp/2) - 2*floor(tp/4))
+    let b2 = 1.8*(floor(tp/4) - 2*floor(tp/8))
+    let b3 = 1.8*(floor(tp/8) - 2*floor(tp/16))
+    let b4 = 1.8*(floor(tp/16) - 2*floor(tp/32))
+    let b5 = 1.8*floor(tp/32)
+    alter vt0 dc = $&b0
+    alter vt1 dc = $&b1
+    alter vt2 dc = $&b2
+    alter vt3 dc = $&b3
+    alter vt4 dc = $&b4
+    alter vt5 dc = $&b5
+    op
+    let ip = @m.xdut.xcore.xcore.xmsp0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8[id]
+    let in = @m.xdut.xcore.xcore.xmsn0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsf.msky130_fd_pr__pfet_01v8[id]
+    let tot = abs(ip + in)
+    let dif = abs(ip) - abs(in)
+    if $pass = 0
+      if $c = -32
+        set dlo = "$&dif"
+      else
+        set dhi = "$&dif"
+      end
+    else
+      let dev = abs(dif - $dlo - ($c+32)*($dhi - $dlo)/63)
+      if dev > $maxdev
+        set maxdev = "$&dev"
+      end
+      if tot > $totmax
+        set totmax = "$&tot"
+      end
+      if tot < $totmin
+        set totmin = "$&tot"
+      end
+    end
+  end
+end
+let dac_step_ua = 1e6*($dhi - $dlo)/63
+let dac_total_ua = 1e6*$totmax
+let dac_total_spread_ua = 1e6*($totmax - $totmin)
+let dac_inl_ua = 1e6*$maxdev
+let dac_inl_lsb = $maxdev/(($dhi - $dlo)/63)
+print dac_step_ua dac_total_ua dac_total_spread_ua dac_inl_ua dac_inl_lsb
+.endc
+.end

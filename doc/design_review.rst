@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below keeps its failing case, its severity, the fix taken into the design and the run
+or test that covers it. Findings R1 to R10 come from the first review. C1 to C3 come from a second
+reading of the plan and the specification. A row says "open" where its run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With tones 10 MHz apart in a 100 ns window every 10 MHz bin holds a product, so a floor read
+       beside the IM2 bin is itself a product, and a margin against the trimmed product fails
+       whenever the trim works.
+     - serious
+     - A floor run at the picked codes with the LO+40 MHz tone alone. The margin is taken against
+       the IM2 level of an IIP2 of +40 dBm, and a product within 15 dB of the floor is printed as a
+       floor-limited bound.
+     - spec:iip2_floor at every corner and sample in the two-tone bench, and the floor tests of
+       the measurement code (``test_floor_margin_known_answer``, ``test_floor_limited_bound``).
+   * - R2
+     - A settle time taken against the reference's own final value passes a reference that never
+       starts or whose start-up never releases.
+     - serious
+     - settle_us reads the run length unless the start-up branch carries under 1% of the reference
+       and the reference lies within 0.4 to 2.5 times its design value.
+     - spec:iref_settle, spec:startup, the planted fault of a start-up gate on the wrong node, and
+       the start-up tests of the measurement code.
+   * - R3
+     - Swapping one Q LO pair only inverts Q, which the model's copied gain cancels, and moving one
+       quad gate costs about 6 dB, which lands on the limit by chance.
+     - serious
+     - The planted circuit fault ties both Q transconductor gates to one balun output, so the Q
+       gain collapses.
+     - The fault entry aimed at spec:function_tt, one short run at tt.
+   * - R4
+     - Constant-gm bias gives about 0.6 of the tt overdrive at ss_cold, which took IIP3 to between
+       -19.4 and -21.6 dBm there.
+     - serious
+     - LNA gain cut to 16 dB, IIP3 budget of -14.5 dBm at tt, transconductors degenerated so their
+       IIP3 moves by less than 2 dB over corners.
+     - spec:iip3 at every corner, and the slow and cold crossing run, which belongs to the corner
+       work and is open.
+   * - R5
+     - IR drops are 1.5 to 1.65 times larger at 85 C with low resistors, which puts the quad and the
+       transconductor into triode at ff_hot and at the fast, hot, 1.71 V crossing.
+     - serious
+     - Load drop at most 0.4 V at tt through the boost, switch gates biased from a replica, every
+       switch at 30% of its tt current or more at full code.
+     - The fast, hot, 1.71 V crossing run and the operating-point listing at each corner, both
+       with the corner work and open. The listing at tt is the ``make oplist`` target.
+   * - R6
+     - A sign-magnitude DAC that adds current makes IM2 depend on the magnitude of the code, with
+       a kink at zero.
+     - serious
+     - A steering DAC with a constant total, in which a code c moves the difference by 2c units.
+     - The DAC sweep over all 64 codes (``make dac``), and spec:model_gain once the model exists.
+   * - R7
+     - LO sources that start at 0 V or 1 V in the operating point leave the coupling capacitors
+       charged wrongly, which acts as a slowly decaying switch offset.
+     - serious
+     - LO sources at their 0.5 V mean in the operating point with a short lead-in, a short
+       coupling time constant, and a settling check on the IM2 bin over two windows 20 ns apart.
+     - The two-tone bench's own settling check, which fails the bench.
+   * - R8
+     - Six two-tone points of four transients, a fault that reruns them and a 50-sample spread come
+       to 45 to 50 CI minutes.
+     - moderate
+     - No fault reruns the two-tone rows, paired transients run side by side, every transient
+       starts with charged coupling capacitors, and the spread bench is DC only.
+     - The CPU time of each bench and the CI wall time recorded in the README.
+   * - R9
+     - RFIN reached the LNA gate through Lg alone, so the bench's 0 V source either turned the LNA
+       off or loaded a stiff gate bias.
+     - serious
+     - A MIM blocking capacitor at RFIN, part of the match, and the gate biased from the mirror
+       through res_high_po.
+     - The LNA operating point in the function bench, and spec:s11 with the capacitor in place.
+   * - R10
+     - At ss_cold and 1.71 V a single tail with series degeneration puts the transconductor sources
+       above their drains at the LO crossing.
+     - serious
+     - Split tails with the degeneration resistor between the sources, and a switch-gate common
+       mode that keeps the drain 0.1 V above Vdsat at the crossing.
+     - The operating-point listing at the crossing; at tt in this landing, at ss_cold and the
+       fast, hot, 1.71 V crossing with the corner work (open).
+   * - C1
+     - With matched switches and loads, a boost skew between the transconductor drains maps onto
+       itself under a half-period LO shift with the outputs exchanged, so it gives no IM2 of its
+       own. The trim then acts only as a product with mismatch, and a load mismatch alone gives the
+       same IM2 at codes +c and -c.
+     - serious
+     - The DAC steers its units into BBP and BBN instead of the transconductor drains, so codes c
+       and -c are mirror images and IM2 is odd in code. The boost into the drains stays balanced.
+     - The IM2 slope per code on a matched mixer, measured before the array was sized, and the
+       two-tone bench at codes 0 and +16.
+   * - C2
+     - Switch gates biased from a replica of the load drop sit near 1.05 V when fast, hot and at
+       1.71 V, about 0.3 V short of what the stack needs.
+     - serious
+     - The switch-gate common mode comes from a replica of the tail, transconductor and switch
+       stack, and the boost takes the extra hot current.
+     - The fast, hot, 1.71 V crossing run, with the corner work (open).
+   * - C3
+     - With the wire estimates inside the shared core netlist, drawing the I core would strip them
+       from the Q core as well.
+     - moderate
+     - The estimates sit in the mixer parents around each core, not in the shared netlist.
+     - The netlists themselves; the drawn I core drops only its own parent's estimates.

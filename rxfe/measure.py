@@ -1,0 +1,191 @@
+"""Coherent-bin measurements of the receive front-end benches."""
+
+import cmath
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T_REFERENCE = 290.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors on one scale."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    columns = 2 * len(names)
+    try:
+        data = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise MeasureError(f"{path}: expected {columns} columns, found {data.shape}")
+    time = data[:, 0]
+    for index in range(1, len(names)):
+        if not np.array_equal(data[:, 2 * index], time):
+            raise MeasureError(f"{path}: vector {names[index]} is on another scale")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def phasor(time, signal, start, window, frequency):
+    """Complex amplitude of one coherent bin over [start, start + window)."""
+    cycles = frequency * window
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"{frequency:g} Hz is not coherent in a {window:g} s window")
+    step = np.diff(time)
+    if len(time) < 3 or np.ptp(step) > 1e-6 * np.mean(step):
+        raise MeasureError("samples are not uniform; linearize before writing")
+    dt = float(np.mean(step))
+    count = int(round(window / dt))
+    first = int(round((start - time[0]) / dt))
+    if first < 0 or first + count > len(time):
+        raise MeasureError(
+            f"window {start:g}+{window:g} s lies outside the record {time[0]:g}..{time[-1]:g} s"
+        )
+    samples = np.asarray(signal[first:first + count], dtype=float)
+    sample_times = time[first:first + count]
+    kernel = np.exp(-2j * math.pi * frequency * sample_times)
+    return complex(2.0 * np.sum(samples * kernel) / count)
+
+
+def db20(value):
+    magnitude = abs(value)
+    if magnitude <= 0.0:
+        raise MeasureError("zero amplitude has no level")
+    return 20.0 * math.log10(magnitude)
+
+
+def power_dbm_available(amplitude_open_circuit, resistance=50.0):
+    """Available power of a source of the given open-circuit amplitude."""
+    return 10.0 * math.log10(amplitude_open_circuit ** 2 / (8.0 * resistance) / 1e-3)
+
+
+def open_circuit_amplitude(power_dbm, resistance=50.0):
+    return math.sqrt(8.0 * resistance * 1e-3 * 10.0 ** (power_dbm / 10.0))
+
+
+def gain_db(output, reference):
+    return db20(output) - db20(reference)
+
+
+def phase_deg(first, second):
+    """Phase of first against second, wrapped to (-180, 180]."""
+    angle = math.degrees(cmath.phase(first) - cmath.phase(second))
+    angle = (angle + 180.0) % 360.0 - 180.0
+    return 180.0 if angle == -180.0 else angle
+
+
+def iip2_dbm(pin_dbm, tone, product):
+    """Pin + P(tone) - P(IM2), levels from output amplitudes."""
+    return pin_dbm + db20(tone) - db20(product)
+
+
+def iip3_dbm(pin_dbm, low_tone, low_product, high_tone, high_product):
+    """Lower of the two sides: (30 MHz, 20 MHz) and (40 MHz, 50 MHz)."""
+    low = pin_dbm + (db20(low_tone) - db20(low_product)) / 2.0
+    high = pin_dbm + (db20(high_tone) - db20(high_product)) / 2.0
+    return min(low, high)
+
+
+def floor_margin_db(pin_dbm, tone, floor, target_dbm=40.0):
+    """IM2 level that an IIP2 of target_dbm would give, less the floor."""
+    target_level = db20(tone) - (target_dbm - pin_dbm)
+    return target_level - db20(floor)
+
+
+def floor_limited_iip2(pin_dbm, tone, product, floor, margin_db=15.0):
+    """IIP2, or the floor-limited bound where the product is within margin_db of the floor.
+
+    Returns (value, limited)."""
+    if db20(product) - db20(floor) >= margin_db:
+        return iip2_dbm(pin_dbm, tone, product), False
+    bound = abs(floor) * 10.0 ** (margin_db / 20.0)
+    return iip2_dbm(pin_dbm, tone, bound), True
+
+
+def settled(first, second, tolerance_db=1.0):
+    """The IM2 bin read in two windows agrees within tolerance_db."""
+    return abs(db20(first) - db20(second)) <= tolerance_db
+
+
+def real_trim(at_zero, at_step, step, lowest=-32, highest=31):
+    """Null of the linear phasor P(c) = P0 + c*S for a real code c.
+
+    Returns the code nearest the null, the unrounded null, the slope S per
+    code and the residual |P0| sin(angle) that a perfect real trim leaves."""
+    if step == 0:
+        raise MeasureError("the trim step must be non-zero")
+    slope = (at_step - at_zero) / step
+    if abs(slope) == 0.0:
+        raise MeasureError("the IM2 phasor does not move with code")
+    null = -(at_zero * slope.conjugate()).real / abs(slope) ** 2
+    code = int(min(max(round(null), lowest), highest))
+    residual = abs((at_zero * slope.conjugate()).imag) / abs(slope)
+    return code, null, slope, residual
+
+
+def worst(values, pick):
+    """Worst of a set of figures: pick is 'max' or 'min'."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick from")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("non-finite value among the figures")
+    if pick == "max":
+        return max(values)
+    if pick == "min":
+        return min(values)
+    raise MeasureError(f"unknown pick {pick!r}")
+
+
+def s11_db(v_port, v_source):
+    """S11 from the port voltage of a source v_source behind its own reference resistance."""
+    return db20(2.0 * v_port / v_source - 1.0)
+
+
+def noise_figure_db(input_noise_density, resistance=50.0):
+    """NF from the input-referred noise of a circuit whose source resistor is noiseless."""
+    if input_noise_density <= 0.0 or not math.isfinite(input_noise_density):
+        raise MeasureError("input noise density must be positive")
+    source = 4.0 * BOLTZMANN * T_REFERENCE * resistance
+    return 10.0 * math.log10(1.0 + input_noise_density ** 2 / source)
+
+
+def settle_time(time, signal, final, tolerance=0.01):
+    """First time after which signal stays within tolerance of final."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if len(time) != len(signal) or len(time) < 2:
+        raise MeasureError("settling needs a waveform")
+    outside = np.nonzero(np.abs(signal - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        return math.inf
+    return float(time[last + 1])
+
+
+def reference_settle_us(time, reference, startup, design, run_length):
+    """settle_us with its validity rule: the run length unless the start-up
+    branch has released and the reference lies within 0.4 to 2.5 of design."""
+    final = float(reference[-1])
+    released = abs(float(startup[-1])) < 0.01 * abs(final)
+    plausible = 0.4 * design <= final <= 2.5 * design
+    if not (released and plausible):
+        return run_length * 1e6
+    settle = settle_time(time, reference, final)
+    if not math.isfinite(settle):
+        return run_length * 1e6
+    return settle * 1e6

@@ -1,0 +1,85 @@
+# Design failures
+
+Each entry is a failure met while the blocks were designed or the path was put together, with its
+cause and the fix. Entries that are still open say so.
+
+## Reference
+
+**Mirror output current drifts with the pin voltage.** The sunk outputs IB_CI and IB_CQ move by
+about 3% over their 0.6 to 1.3 V pin range and the supply range, because the NMOS mirror has
+L = 2 um. Open: a longer channel would tighten it, and the corner work decides whether it matters.
+
+## LNA
+
+**Wide devices fail without the HSPICE compatibility mode.** Transistors wider than about 1010 um
+have no model bin in plain ngspice ("could not find a valid modelname"). The benches run with
+`ngbehavior=hsa`, which the sign-off simulator sets and the two-tone bench writes into its own run
+folder.
+
+**The gate-bias replica is sensitive to its width.** 18/0.15 x 3 gave 4.91 mA in the input device
+and 17.7 gives 5.05 mA, about 1% per 0.3 um, because the replica and the input device see different
+drain voltages. The width is set for 5.0 mA at tt, and the corner work checks the spread.
+
+## Balun
+
+**Outputs 12 degrees off anti-phase.** The common-source half lagged, from its load resistor, its
+output load and a dummy placed on its own node. The dummy now sits on the follower output and the
+common-source half runs more current into a smaller load, which leaves 4.8 degrees.
+
+**Gain near 2 dB.** The coupling capacitors lost too much into the gate loads, and body effect in
+the common-source degeneration cut the gain further. The input coupling of the common-source gate is
+now 3.6 pF, the output coupling 2.3 pF, with less degeneration, for 3.66 dB.
+
+## Mixer transconductor
+
+**Gate bias above the reference pin range.** The gates need 1.15 V, above the 1.0 V that the
+sourced reference pin can reach. A 50 uA copy is turned up through a PMOS pair into a replica input
+device over 8.3 kohm, which costs about 0.09 mA.
+
+**Tails 8% low.** The mirror diode sits at 0.81 V while the tails sit at 0.27 V. The ratio is now
+22:1 for 1.02 mA.
+
+**Tail margin of 30 mV at ff_hot.** The replica resistor was raised so the sources sit at 0.32 V,
+which leaves 71 mV at ff_hot.
+
+**High-pass corner at 13.6 MHz at ss_cold.** With 6.5 kohm gate resistors the corner fell toward
+10 MHz. The resistors are now 4.5 kohm, for 20 MHz at ss_cold and 24 to 32 MHz at tt.
+
+**IIP3 spread over corners.** Each corner lies within 2 dB of tt (+1.6 and -1.1 dB), but ss_cold
+and ff_hot lie 2.6 dB apart. Open until the corner work.
+
+## Mixer core
+
+**IB node of the core settles slowly.** The IB pin carries about 7 pF of gate load (boost devices
+and DAC units), about 17 ns with its diode. The boost devices' gate-drain capacitance couples the
+10 MHz common mode of the transconductor drains onto it, and the DAC turns that into IM2 that
+depends on code.
+
+**Switch-gate common mode at 1.25 V.** The replica resistor of lo_bias was raised from 20 to
+23 kohm, which gives 1.35 V.
+
+**Group nodes of the DAC at unequal voltages.** Equal steering switches dropped up to 65 mV more in
+the larger groups. Each steering switch is now scaled with its group.
+
+**Trim slope in quadrature with the IM2 of mismatch.** In the first cut the IM2 phasor moved with
+code at about +80 degrees while the IM2 of mismatch lay near -10 degrees, so the best real code gave
+almost nothing. Without the transconductor's common-mode IM2 the slope lay near 180 degrees, on the
+mismatch axis, so the part driven by the common-mode IM2 is reactive.
+
+## Integration
+
+**A parameter inside the shared core broke the two-core netlist.** The shared body was defined under
+both core cells, and ngspice kept one definition while the `.param` line inside it lost its values
+("Mismatch: 2 formal but 0 actual params"). The shared body now carries plain numbers.
+
+## Benches
+
+**Noise figure read by `meas`.** ngspice's `meas` does not work on a noise analysis, so the value is
+read from the noise vector by index.
+
+**Comparison inside `let`.** `let x = a > b` redirects output to a file in ngspice control
+language. Comparisons use `gt` and `lt`.
+
+**Two-tone read off bins.** A plain FFT whose bins did not fall on the tones showed IM3 growing 1:1
+with the input. Every measurement now takes a direct DFT over a whole number of periods of each
+tone.
