@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim dac oplist plots clean
+.PHONY: test unit signoff sim dac oplist clean
 
 test: unit signoff
 
@@ -19,9 +19,6 @@ dac:
 
 oplist:
 	signoff sim signoff/rxfe.toml oplist --corner tt
-
-plots:
-	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

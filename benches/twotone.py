@@ -15,10 +15,10 @@ LO = 940e6
 TONE_LOW = 970e6
 TONE_HIGH = 980e6
 WINDOW = 100e-9
-WINDOW_START = 120e-9
+WINDOW_START = 200e-9
 SETTLE_SHIFT = 20e-9
 STOP = WINDOW_START + SETTLE_SHIFT + WINDOW
-RECORD_START = 110e-9
+RECORD_START = 190e-9
 STEP = 10e-12
 TRIM_STEP = 16
 OUTPUTS = ["rfin", "bbip", "bbin", "bbqp", "bbqn"]
@@ -30,17 +30,10 @@ set norefvalue
 """
 
 
-def trim_bits(code):
-    if not -32 <= code <= 31:
-        raise measure.MeasureError(f"trim code {code} is out of range")
-    word = code & 0x3F
-    return [(word >> bit) & 1 for bit in range(5, -1, -1)]
-
-
 def deck(name, code_i, code_q, tones):
     amplitude = measure.open_circuit_amplitude(PIN_DBM)
-    bits_i = " ".join(f"bit{5 - index}={value}" for index, value in enumerate(trim_bits(code_i)))
-    bits_q = " ".join(f"bit{5 - index}={value}" for index, value in enumerate(trim_bits(code_q)))
+    bits_i = " ".join(f"bit{5 - index}={value}" for index, value in enumerate(measure.trim_bits(code_i)))
+    bits_q = " ".join(f"bit{5 - index}={value}" for index, value in enumerate(measure.trim_bits(code_q)))
     sources = []
     node = "rf_open"
     for index, tone in enumerate(tones):

@@ -51,4 +51,12 @@ XC8 NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 17 kohm: corner near 5 MHz with the input coupling, noise well under the source
 XR6 GCS NB VSS sky130_fd_pr__res_high_po w=1 l=50
 XR7 GCD VDD VSS sky130_fd_pr__res_high_po w=1 l=50
+
+* wire estimates, outputs run to both mixers
+Cwire_gate_cs GCS VSS 10f
+Cwire_gate_cd GCD VSS 10f
+Cwire_drain_cs DCS VSS 15f
+Cwire_source_cd SCD VSS 15f
+Cwire_outp OUTP VSS 40f
+Cwire_outn OUTN VSS 40f
 .ends

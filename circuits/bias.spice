@@ -40,4 +40,8 @@ XMci IB_CI NN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=3
 * same as XMref: 50 uA
 XMcq IB_CQ NN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * same as XMref: 50 uA
+
+* wire estimates
+Cwire_gate_n NN VSS 20f
+Cwire_gate_p NP VSS 20f
 .ends bias

@@ -29,4 +29,10 @@ XRdamp D VDD VSS sky130_fd_pr__res_high_po w=12 l=1
 XCtank1 D VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=20
 XCtank2 D VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=20
 * 2 x 1.2 pF: resonates Ld with the balun input and XM2 at 940 MHz
+
+* wire estimates
+Cwire_gate G VSS 20f
+Cwire_source S VSS 20f
+Cwire_cascode X VSS 15f
+Cwire_drain D VSS 30f
 .ends lna

@@ -1,7 +1,6 @@
 * mixer core: switching quad, current boost, signed steering trim DAC
 
 .subckt mixer_core VDD VSS DP DN LOP LON BBP BBN IB T5 T4 T3 T2 T1 T0
-.param unit_w=3.8 unit_l=2.0
 
 * switching quad
 XMQ1 BBP LOP DP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 20 um: Vgs near 0.85 V at 0.2 mA keeps the gm drain up at the crossing
@@ -59,106 +58,106 @@ XMSP5 G5 TD5 BBP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd
 XMSN5 G5 TB5 BBN VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMSF GF VSS BBN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ held on, matches the group switches
 
-* unit gate filter
-* The boost gates couple the 10 MHz common mode of DP and DN onto IB, and the units would turn
-* it into a code-dependent output current, so the units take IB through a low-pass of their own.
-XRF IB IBD VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kohm: corner 0.5 MHz with the units and MIM
-XCF0 IBD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, holds Vsg of the units
-XCF1 IBD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* unit gate decoupling
+* The units share IB with the boost sources. A low-pass between them settled over hundreds of
+* nanoseconds after the LO started and left a code-dependent drift at the outputs, so IB is only
+* decoupled here.
+XCF0 IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, holds Vsg of the boost and units
+XCF1 IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * unit current sources
-XMU0_0 G0 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)} $ 2 uA at 1.2 V Vsg, Vdsat under 0.2 V
-XMU1_0 G1 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU1_1 G1 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU2_0 G2 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU2_1 G2 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU2_2 G2 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU2_3 G2 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU3_0 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU3_1 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU3_2 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU3_3 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU3_4 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU3_5 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU3_6 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU3_7 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_0 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_1 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_2 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_3 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_4 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_5 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_6 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_7 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_8 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_9 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_10 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_11 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_12 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_13 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_14 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU4_15 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_0 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_1 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_2 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_3 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_4 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_5 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_6 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_7 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_8 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_9 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_10 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_11 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_12 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_13 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_14 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_15 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_16 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_17 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_18 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_19 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_20 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_21 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_22 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_23 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_24 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_25 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_26 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_27 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_28 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_29 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_30 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMU5_31 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMUF GF IBD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMU0_0 G0 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 2 uA at 1.2 V Vsg, Vdsat under 0.2 V
+XMU1_0 G1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU1_1 G1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU2_0 G2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU2_1 G2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU2_2 G2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU2_3 G2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_0 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_1 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_2 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_3 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_4 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_5 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_6 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_7 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_0 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_1 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_2 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_3 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_4 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_5 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_6 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_7 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_8 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_9 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_10 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_11 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_12 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_13 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_14 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_15 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_0 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_1 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_2 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_3 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_4 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_5 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_6 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_7 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_8 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_9 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_10 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_11 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_12 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_13 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_14 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_15 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_16 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_17 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_18 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_19 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_20 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_21 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_22 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_23 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_24 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_25 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_26 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_27 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_28 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_29 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_30 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_31 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMUF GF IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 
 * twin group nodes
 * Each group has an idle twin node steered to the other output, so BBP and BBN carry the same
 * capacitance at every code and the output common mode gives no code-dependent current.
 XMHP0 H0 TD0 BBP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of the group switches, gates swapped
 XMHN0 H0 TB0 BBN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMHU0 H0 VDD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)} $ off, same drain diffusion as the group units
+XMHU0 H0 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ off, same drain diffusion as the group units
 XMHP1 H1 TD1 BBP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHN1 H1 TB1 BBN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHU1 H1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w={2*unit_w} l={unit_l} nf=2 ad={2*0.29*unit_w} as={2*0.29*unit_w} pd={2*2*(unit_w+0.29)} ps={2*2*(unit_w+0.29)}
+XMHU1 H1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=7.6 l=2 nf=2 ad=2.204 as=2.204 pd=16.36 ps=16.36
 XMHP2 H2 TD2 BBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHN2 H2 TB2 BBN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHU2 H2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w={4*unit_w} l={unit_l} nf=4 ad={4*0.29*unit_w} as={4*0.29*unit_w} pd={4*2*(unit_w+0.29)} ps={4*2*(unit_w+0.29)}
+XMHU2 H2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=15.2 l=2 nf=4 ad=4.408 as=4.408 pd=32.72 ps=32.72
 XMHP3 H3 TD3 BBP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHN3 H3 TB3 BBN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHU3 H3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w={8*unit_w} l={unit_l} nf=8 ad={8*0.29*unit_w} as={8*0.29*unit_w} pd={8*2*(unit_w+0.29)} ps={8*2*(unit_w+0.29)}
+XMHU3 H3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=30.4 l=2 nf=8 ad=8.816 as=8.816 pd=65.44 ps=65.44
 XMHP4 H4 TD4 BBP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMHN4 H4 TB4 BBN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMHU4 H4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w={16*unit_w} l={unit_l} nf=16 ad={16*0.29*unit_w} as={16*0.29*unit_w} pd={16*2*(unit_w+0.29)} ps={16*2*(unit_w+0.29)}
+XMHU4 H4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=60.8 l=2 nf=16 ad=17.632 as=17.632 pd=130.88 ps=130.88
 XMHP5 H5 TB5 BBP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMHN5 H5 TD5 BBN VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMHU5 H5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w={32*unit_w} l={unit_l} nf=32 ad={32*0.29*unit_w} as={32*0.29*unit_w} pd={32*2*(unit_w+0.29)} ps={32*2*(unit_w+0.29)}
+XMHU5 H5 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=121.6 l=2 nf=32 ad=35.264 as=35.264 pd=261.76 ps=261.76
 
 * dummy units
-XMUD0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMUD1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMUD2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMUD3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMUD0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMUD1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMUD2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMUD3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 .ends mixer_core
 
 .subckt mixer_core_i VDD VSS DP DN LOP LON BBP BBN IB T5 T4 T3 T2 T1 T0

@@ -135,6 +135,14 @@ def real_trim(at_zero, at_step, step, lowest=-32, highest=31):
     return code, null, slope, residual
 
 
+def trim_bits(code):
+    """Pin levels TRIM5..TRIM0 of a two's complement trim code."""
+    if not isinstance(code, int) or not -32 <= code <= 31:
+        raise MeasureError(f"trim code {code!r} is out of range")
+    word = code & 0x3F
+    return [(word >> bit) & 1 for bit in range(5, -1, -1)]
+
+
 def worst(values, pick):
     """Worst of a set of figures: pick is 'max' or 'min'."""
     values = list(values)

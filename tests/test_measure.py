@@ -191,6 +191,21 @@ def test_real_trim_refuses_flat_phasor():
         measure.real_trim(1e-6, 1e-6, 16)
 
 
+def test_trim_bits_twos_complement():
+    assert measure.trim_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert measure.trim_bits(16) == [0, 1, 0, 0, 0, 0]
+    assert measure.trim_bits(-1) == [1, 1, 1, 1, 1, 1]
+    assert measure.trim_bits(-32) == [1, 0, 0, 0, 0, 0]
+    assert measure.trim_bits(31) == [0, 1, 1, 1, 1, 1]
+    assert measure.trim_bits(3) == [0, 0, 0, 0, 1, 1]
+
+
+def test_trim_bits_refuses_out_of_range():
+    for code in (32, -33, 1.5):
+        with pytest.raises(measure.MeasureError):
+            measure.trim_bits(code)
+
+
 # worst picks
 
 def test_worst_in_both_orders():

@@ -95,24 +95,20 @@ foreach case 0 1 2 3
   let ta = time[0,9999]
   let tb = time[2000,11999]
 
-* The DAC gate filter and the LO bias still drift slowly, so a straight line is fitted
-* together with the 10 MHz pair and taken out of each window.
-  let tc = ta - mean(ta)
-  let cw = cos(2*pi*10e6*ta)
-  let sw = sin(2*pi*10e6*ta)
-  let tcp = tc - 2*mean(tc*cw)*cw - 2*mean(tc*sw)*sw
+* The DAC gate filter and the LO bias still drift slowly. The drift is taken as a straight
+* line through the means of the two windows, which hold whole periods of every product and
+* of the LO, and is taken out before the 10 MHz projection.
   let va = vo[0,9999]
-  let va = va - mean(va*tcp)/mean(tc*tcp)*tc
-  let im2_re = 2*mean(va*cw)
-  let im2_im = -2*mean(va*sw)
-  let tc = tb - mean(tb)
-  let cw = cos(2*pi*10e6*tb)
-  let sw = sin(2*pi*10e6*tb)
-  let tcp = tc - 2*mean(tc*cw)*cw - 2*mean(tc*sw)*sw
   let vb = vo[2000,11999]
-  let vb = vb - mean(vb*tcp)/mean(tc*tcp)*tc
-  let im2_re_late = 2*mean(vb*cw)
-  let im2_im_late = -2*mean(vb*sw)
+  let drift = (mean(vb) - mean(va))/(mean(tb) - mean(ta))
+  let va = va - drift*(ta - mean(ta))
+  let vb = vb - drift*(tb - mean(tb))
+  let im2_re = 2*mean(va*cos(2*pi*10e6*ta))
+  let im2_im = -2*mean(va*sin(2*pi*10e6*ta))
+  let im2_re_late = 2*mean(vb*cos(2*pi*10e6*tb))
+  let im2_im_late = -2*mean(vb*sin(2*pi*10e6*tb))
+  let drift_v_per_us = 1e-6*drift
+  echo "drift_v_per_us_$tag = $&drift_v_per_us"
   let im2_amp = sqrt(im2_re^2 + im2_im^2)
   let im2_late_amp = sqrt(im2_re_late^2 + im2_im_late^2)
   echo "im2_re_$tag = $&im2_re"

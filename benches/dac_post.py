@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Total and difference of each trim DAC over all 64 codes."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from rxfe import measure  # noqa: E402
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    code, vectors = measure.read_wrdata(
+        os.path.join(folder, "dac.txt"), ["to_p_i", "to_n_i", "to_p_q", "to_n_q"]
+    )
+    if len(code) != 64 or code[0] != -32 or code[-1] != 31:
+        raise measure.MeasureError(f"expected codes -32 to 31, found {len(code)} points")
+    for side in ("i", "q"):
+        to_p = np.abs(vectors[f"to_p_{side}"])
+        to_n = np.abs(vectors[f"to_n_{side}"])
+        total = to_p + to_n
+        difference = to_p - to_n
+        step = (difference[-1] - difference[0]) / (code[-1] - code[0])
+        line = difference[0] + step * (code - code[0])
+        print(f"dac_{side}_step_ua = {step * 1e6:.4f}")
+        print(f"dac_{side}_total_ua = {np.mean(total) * 1e6:.3f}")
+        print(f"dac_{side}_total_spread_ua = {np.ptp(total) * 1e6:.4f}")
+        print(f"dac_{side}_inl_steps = {np.max(np.abs(difference - line)) / abs(step):.4f}")
+        print(f"dac_{side}_dnl_steps = {np.max(np.abs(np.diff(difference) / step - 1.0)):.4f}")
+        print(f"dac_{side}_zero_code_ua = {difference[32] * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError) as error:
+        print(f"dac bench failed: {error}")
+        sys.exit(1)
