@@ -21,6 +21,8 @@ STOP = WINDOW_START + SETTLE_SHIFT + WINDOW
 RECORD_START = 190e-9
 STEP = 10e-12
 TRIM_STEP = 16
+# a product this far above the floor reads within 0.9 dB of its own level
+SETTLE_CLEARANCE = 20.0
 OUTPUTS = ["rfin", "bbip", "bbin", "bbqp", "bbqn"]
 
 SPICEINIT = """set num_threads=1
@@ -161,20 +163,19 @@ def main():
         print(f"iip2_{side}_dbm = {value:.2f}")
         print(f"code_{side} = {picks[side]}")
 
-        checked = False
+        checked = 0
         for name, record in (("code0", code0), ("code16", code16)):
             first = bins(record, side)[10]
             second = bins(record, side, WINDOW_START + SETTLE_SHIFT)[10]
-            if min(measure.db20(first), measure.db20(second)) - measure.db20(floor_level) < 15.0:
+            if min(measure.db20(first), measure.db20(second)) - measure.db20(floor_level) < SETTLE_CLEARANCE:
                 continue
             difference = measure.db20(second) - measure.db20(first)
             print(f"settle_{side}_{name}_db = {difference:.3f}")
             if not measure.settled(first, second):
                 raise measure.MeasureError(f"IM2 of {side} at {name} moved {difference:.2f} dB in 20 ns")
-            checked = True
-            break
+            checked += 1
         if not checked:
-            raise measure.MeasureError(f"no IM2 product of {side} stands 15 dB above the floor to check settling")
+            raise measure.MeasureError(f"no IM2 product of {side} stands clear of the floor to check settling")
 
     print(f"gain_db = {measure.worst(gains, 'min'):.3f}")
     print(f"iip3_dbm = {measure.worst(iip3s, 'min'):.2f}")

@@ -54,8 +54,9 @@ reading of the plan and the specification. A row says "open" where its run does 
      - serious
      - Load drop at most 0.4 V at tt through the boost, switch gates biased from a replica, every
        switch at 30% of its tt current or more at full code.
-     - The fast, hot, 1.71 V crossing run and the operating-point listing at each corner, both
-       with the corner work and open. The listing at tt is the ``make oplist`` target.
+     - The ``oplist`` bench, which lists Vds minus Vdsat of the quad, boost sources, transconductor
+       and tails at the LO crossing and peak at tt, ss_cold and ff_hot in every sign-off run. The
+       fast, hot, 1.71 V crossing run belongs to the corner work and is open.
    * - R6
      - A sign-magnitude DAC that adds current makes IM2 depend on the magnitude of the code, with
        a kink at zero.
@@ -89,8 +90,8 @@ reading of the plan and the specification. A row says "open" where its run does 
      - serious
      - Split tails with the degeneration resistor between the sources, and a switch-gate common
        mode that keeps the drain 0.1 V above Vdsat at the crossing.
-     - The operating-point listing at the crossing; at tt in this landing, at ss_cold and the
-       fast, hot, 1.71 V crossing with the corner work (open).
+     - The ``oplist`` bench at the crossing at tt, ss_cold and ff_hot in every sign-off run. The
+       fast, hot, 1.71 V crossing run belongs to the corner work and is open.
    * - C1
      - With matched switches and loads, a boost skew between the transconductor drains maps onto
        itself under a half-period LO shift with the outputs exchanged, so it gives no IM2 of its
@@ -99,14 +100,19 @@ reading of the plan and the specification. A row says "open" where its run does 
      - serious
      - The DAC steers its units into BBP and BBN instead of the transconductor drains, so codes c
        and -c are mirror images and IM2 is odd in code. The boost into the drains stays balanced.
-     - The IM2 slope per code on a matched mixer, measured before the array was sized, and the
-       two-tone bench at codes 0 and +16.
+       Each DAC group has an idle twin node steered the other way, so the output capacitance does
+       not move with code and the slope stays on the axis of the mismatch IM2.
+     - The IM2 slope per code on a matched mixer, measured in the block bench before the unit was
+       kept at 2 uA, and on the whole path at tt without mismatch (see the README). The two-tone
+       bench measures the slope at codes 0 and +16 at every corner and sample.
    * - C2
      - Switch gates biased from a replica of the load drop sit near 1.05 V when fast, hot and at
        1.71 V, about 0.3 V short of what the stack needs.
      - serious
-     - The switch-gate common mode comes from a replica of the tail, transconductor and switch
-       stack, and the boost takes the extra hot current.
+     - The switch-gate common mode comes from a replica switch at the crossing current density
+       standing on a res_high_po whose drop tracks the tail and transconductor, because the
+       reference current tracks 1/R. It is not yet a transistor replica of the tail and
+       transconductor.
      - The fast, hot, 1.71 V crossing run, with the corner work (open).
    * - C3
      - With the wire estimates inside the shared core netlist, drawing the I core would strip them

@@ -63,10 +63,39 @@ the larger groups. Each steering switch is now scaled with its group.
 
 **Trim slope in quadrature with the IM2 of mismatch.** In the first cut the IM2 phasor moved with
 code at about +80 degrees while the IM2 of mismatch lay near -10 degrees, so the best real code gave
-almost nothing. Without the transconductor's common-mode IM2 the slope lay near 180 degrees, on the
-mismatch axis, so the part driven by the common-mode IM2 is reactive.
+almost nothing in the block bench. Without the transconductor's common-mode IM2 the slope lay near
+180 degrees, on the mismatch axis, so the part driven by the common-mode IM2 was reactive. Two paths
+made it. The steered group nodes moved their capacitance (junctions, channel and overlap) from BBN to
+BBP with code, so the 10 MHz common mode at the outputs became a differential current through that
+capacitance. The shared gate node of the boost and DAC units carried the 10 MHz common mode of the
+transconductor drains through the boost devices' Cgd. Each group now has an idle twin node of equal
+capacitance steered to the other output, which put the slope at 172 degrees in the block bench.
+
+**Residual quadrature IM2 of mismatch.** With the slope on the real axis the block bench still left
+IM2 8 to 10 dB under code 0 on its two samples, because the mismatch IM2 has a part in quadrature of
+its own. On the whole path at tt the trim reaches +51 dBm or more on both samples, so it is kept as
+the first cut. A second trim axis would be needed if the corners show otherwise.
+
+**Load drop over 0.4 V.** Raising the load to 1.6 kohm for conversion gain gave 0.42 V of drop. The
+load is 1.45 kohm now, for 0.39 V at tt.
+
+**Conversion gain short of the budget.** The first cut gave 6.35 dB from the transconductor gates
+to baseband, and the whole path 24.8 dB at tt. The transconductor's degeneration went from 330 to
+250 ohm and the boost from 0.6 to 0.69 mA, for 8.1 dB in the mixer and 26.6 dB on the whole path.
+The mixer's IIP3 fell to about 0.63 V at the gates as a result.
 
 ## Integration
+
+**Code-dependent drift in the two-tone window.** The circuit starts from the operating point with
+the LO at its mean, and the switching moves the drain and gate averages once the LO starts. Three
+nodes then settled slowly: the switch-gate common mode of lo_bias (23 kohm replica resistor against
+the 2 pF of the coupling branches, about 100 ns), a 48 kohm low-pass on the DAC unit gates (about
+170 ns), and IB itself, kicked through the boost devices' Cgd. Through the output resistance of the
+DAC units the drift became a differential ramp proportional to code, which read as 10 MHz IM2, moved
+the trim picks from one variant to the next, and raised the floor to within 10 to 14 dB of the
++40 dBm IM2 level. The replica now runs at 100 uA over 5.8 kohm, the low-pass is gone (IB is only
+decoupled), and the two-tone window opens at 200 ns instead of 50 ns. The floor margin is then about
+40 dB at tt and the IM2 bin agrees within 0.5 dB over the two windows.
 
 **A parameter inside the shared core broke the two-core netlist.** The shared body was defined under
 both core cells, and ngspice kept one definition while the `.param` line inside it lost its values
