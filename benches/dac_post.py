@@ -27,6 +27,7 @@ def main():
         print(f"dac_{side}_step_ua = {step * 1e6:.4f}")
         print(f"dac_{side}_total_ua = {np.mean(total) * 1e6:.3f}")
         print(f"dac_{side}_total_spread_ua = {np.ptp(total) * 1e6:.4f}")
+        print(f"dac_{side}_total_spread_pct = {100 * np.ptp(total) / np.mean(total):.4f}")
         print(f"dac_{side}_inl_steps = {np.max(np.abs(difference - line)) / abs(step):.4f}")
         print(f"dac_{side}_dnl_steps = {np.max(np.abs(np.diff(difference) / step - 1.0)):.4f}")
         print(f"dac_{side}_zero_code_ua = {difference[32] * 1e6:.4f}")

@@ -10,6 +10,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from rxfe import measure  # noqa: E402
 
 DEVICES = ["q1", "q2", "q3", "q4", "boost_p", "boost_n", "gm_p", "gm_n", "tail_p", "tail_n"]
+GROUPS = {
+    "switch": ["q1", "q2", "q3", "q4"],
+    "boost": ["boost_p", "boost_n"],
+    "gm": ["gm_p", "gm_n"],
+    "tail": ["tail_p", "tail_n"],
+}
 
 
 def main():
@@ -24,6 +30,9 @@ def main():
         print(f"{name}_crossing_margin_v = {vectors[name][crossing]:.3f}")
         print(f"{name}_peak_margin_v = {vectors[name][peak]:.3f}")
     print(f"lo_gate_swing_v = {difference[peak]:.3f}")
+    for group, names in GROUPS.items():
+        lowest = min(min(vectors[name][crossing], vectors[name][peak]) for name in names)
+        print(f"{group}_min_margin_v = {lowest:.3f}")
 
 
 if __name__ == "__main__":

@@ -54,15 +54,18 @@ reading of the plan and the specification. A row says "open" where its run does 
      - serious
      - Load drop at most 0.4 V at tt through the boost, switch gates biased from a replica, every
        switch at 30% of its tt current or more at full code.
-     - The ``oplist`` bench, which lists Vds minus Vdsat of the quad, boost sources, transconductor
-       and tails at the LO crossing and peak at tt, ss_cold and ff_hot in every sign-off run. The
-       fast, hot, 1.71 V crossing run belongs to the corner work and is open.
+     - The ``oplist`` bench and its rows headroom_switch, headroom_gm and headroom_tail, which
+       hold Vds minus Vdsat of the I mixer's quad, transconductor and tails at the LO crossing and
+       peak at tt, ss_cold and ff_hot in every sign-off run. The 30% switch current at full code
+       and the fast, hot, 1.71 V crossing run belong to the corner work and are open.
    * - R6
      - A sign-magnitude DAC that adds current makes IM2 depend on the magnitude of the code, with
        a kink at zero.
      - serious
      - A steering DAC with a constant total, in which a code c moves the difference by 2c units.
-     - The DAC sweep over all 64 codes (``make dac``), and spec:model_gain once the model exists.
+     - The ``dac`` bench, a DC sweep of both DACs over all 64 codes, and its rows dac_total_i,
+       dac_total_q (total within 1%) and dac_linear_i, dac_linear_q (difference within half a step
+       of its end-point line) at every corner; spec:model_gain once the model exists (open).
    * - R7
      - LO sources that start at 0 V or 1 V in the operating point leave the coupling capacitors
        charged wrongly, which acts as a slowly decaying switch offset.
@@ -90,8 +93,9 @@ reading of the plan and the specification. A row says "open" where its run does 
      - serious
      - Split tails with the degeneration resistor between the sources, and a switch-gate common
        mode that keeps the drain 0.1 V above Vdsat at the crossing.
-     - The ``oplist`` bench at the crossing at tt, ss_cold and ff_hot in every sign-off run. The
-       fast, hot, 1.71 V crossing run belongs to the corner work and is open.
+     - The row headroom_gm (at least 0.1 V over Vdsat at the crossing and peak) at tt, ss_cold
+       and ff_hot in every sign-off run. The ss_cold corner runs at 1.71 V. The fast, hot, 1.71 V
+       crossing run belongs to the corner work and is open.
    * - C1
      - With matched switches and loads, a boost skew between the transconductor drains maps onto
        itself under a half-period LO shift with the outputs exchanged, so it gives no IM2 of its
@@ -103,8 +107,9 @@ reading of the plan and the specification. A row says "open" where its run does 
        Each DAC group has an idle twin node steered the other way, so the output capacitance does
        not move with code and the slope stays on the axis of the mismatch IM2.
      - The IM2 slope per code on a matched mixer, measured in the block bench before the unit was
-       kept at 2 uA, and on the whole path at tt without mismatch (see the README). The two-tone
-       bench measures the slope at codes 0 and +16 at every corner and sample.
+       kept at 2 uA, and on the whole path at tt without mismatch (see the README). The rows
+       trim_reach_i and trim_reach_q hold the IIP2 that a perfect real trim reaches to +40 dBm on
+       every corner and sample of the two-tone bench.
    * - C2
      - Switch gates biased from a replica of the load drop sit near 1.05 V when fast, hot and at
        1.71 V, about 0.3 V short of what the stack needs.
