@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff sim dac oplist clean
+.PHONY: test unit signoff sim matched dac oplist blocks clean
 
 test: unit signoff
 
@@ -14,11 +14,17 @@ signoff:
 sim:
 	signoff sim signoff/rxfe.toml twotone --corner tt
 
+matched:
+	signoff sim signoff/rxfe.toml twotone --corner tt --samples 0
+
 dac:
 	signoff sim signoff/rxfe.toml dac --corner tt
 
 oplist:
 	signoff sim signoff/rxfe.toml oplist --corner tt
+
+blocks:
+	@set -e; for bench in bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb; do signoff sim signoff/rxfe.toml $$bench --corner tt; done
 
 clean:
 	rm -rf build

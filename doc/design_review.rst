@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below keeps its failing case, its severity, the fix taken into the design and the run
-or test that covers it. Findings R1 to R10 come from the first review. C1 to C3 come from a second
-reading of the plan and the specification. A row says "open" where its run does not exist yet.
+The architecture (Architecture of the receive front-end) was reviewed before design work against
+the requirements alone, by working concrete cases through it. Each finding below keeps its failing
+case, its severity, the fix taken into the design and the run or test that covers it. Findings R1 to
+R10 come from the first review and C1 to C3 from a second reading of the architecture and the
+requirements. A row says "open" where its run does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +57,9 @@ reading of the plan and the specification. A row says "open" where its run does 
        switch at 30% of its tt current or more at full code.
      - The ``oplist`` bench and its rows headroom_switch, headroom_gm and headroom_tail, which
        hold Vds minus Vdsat of the I mixer's quad, transconductor and tails at the LO crossing and
-       peak at tt, ss_cold and ff_hot in every sign-off run. The 30% switch current at full code
-       and the fast, hot, 1.71 V crossing run belong to the corner work and are open.
+       peak at tt, ss_cold and ff_hot in every sign-off run, and the same three rows with the
+       suffix _crossing at ff_hot with the supply at 1.71 V. The 30% switch current at full code
+       belongs to the corner work and is open.
    * - R6
      - A sign-magnitude DAC that adds current makes IM2 depend on the magnitude of the code, with
        a kink at zero.
@@ -94,8 +96,8 @@ reading of the plan and the specification. A row says "open" where its run does 
      - Split tails with the degeneration resistor between the sources, and a switch-gate common
        mode that keeps the drain 0.1 V above Vdsat at the crossing.
      - The row headroom_gm (at least 0.1 V over Vdsat at the crossing and peak) at tt, ss_cold
-       and ff_hot in every sign-off run. The ss_cold corner runs at 1.71 V. The fast, hot, 1.71 V
-       crossing run belongs to the corner work and is open.
+       and ff_hot in every sign-off run. The ss_cold corner runs at 1.71 V. The row
+       headroom_gm_crossing holds the same at ff_hot with the supply at 1.71 V.
    * - C1
      - With matched switches and loads, a boost skew between the transconductor drains maps onto
        itself under a half-period LO shift with the outputs exchanged, so it gives no IM2 of its
@@ -118,7 +120,12 @@ reading of the plan and the specification. A row says "open" where its run does 
        standing on a res_high_po whose drop tracks the tail and transconductor, because the
        reference current tracks 1/R. It is not yet a transistor replica of the tail and
        transconductor.
-     - The fast, hot, 1.71 V crossing run, with the corner work (open).
+     - The rows headroom_gm_crossing, headroom_switch_crossing and headroom_tail_crossing, the
+       ``oplist`` bench at ff_hot with the supply at 1.71 V, in every sign-off run. Run there
+       first with ``signoff sim``, the case did not hold for this bias: the switch gates sit at
+       1.46 V, the load drops 0.47 V, and the transconductor keeps 0.48 V and the tails 0.085 V
+       over Vdsat. The on switch at the LO peak keeps only 0.04 V, the thinnest point of the
+       stack there.
    * - C3
      - With the wire estimates inside the shared core netlist, drawing the I core would strip them
        from the Q core as well.

@@ -1,4 +1,5 @@
 * I mixer with its transconductor: gain, IM2 and trim, IM3, DAC sweep
+.include circuits/mixer_i.spice
 .param vdd=1.8
 .param vamp=30m
 .param flo=940e6 f1=970e6 f2=980e6 tlo={1/flo} tstart=1n
@@ -47,7 +48,7 @@ xdut VDD 0 INP INN LOPIN LONIN BBP BBN IBGM IBC IBLO T5 T4 T3 T2 T1 T0 mixer_i
 rbb BBP BBN 10k
 cbb BBP BBN 1p
 
-.save v(BBP) v(BBN) v(INP) v(INN) v(IBC) v(IBGM) v(IBLO) v(xdut.xcore.xcore.ibd) v(xdut.gate_p) v(xdut.gate_n) v(xdut.drain_p) v(xdut.drain_n)
+.save v(BBP) v(BBN) v(INP) v(INN) v(IBC) v(IBGM) v(IBLO) v(xdut.gate_p) v(xdut.gate_n) v(xdut.drain_p) v(xdut.drain_n)
 .save @m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
@@ -60,17 +61,16 @@ let lo_gate_cm = v(xdut.gate_p)
 let bb_cm = (v(bbp)+v(bbn))/2
 let drain_dc = v(xdut.drain_p)
 let ib_core = v(ibc)
-let ib_units = v(xdut.xcore.xcore.ibd)
 let gm_id_ma = 1000*@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
 let gm_margin = @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_margin = @m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let boost_ma = -1000*@m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[id]
-let unit_ua = -1e6*@m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8[id]
+let boost_ma = 1000*abs(@m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[id])
+let unit_ua = 1e6*abs(@m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8[id])
 let unit_margin = abs(@m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8[vdsat])
 let cross_switch_margin = @m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
 let cross_switch_ma = 1000*@m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[id]
 let boost_margin = abs(@m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vdsat])
-print gate_dc lo_gate_cm bb_cm drain_dc ib_core ib_units gm_id_ma gm_margin tail_margin boost_ma unit_ua unit_margin cross_switch_margin cross_switch_ma boost_margin
+print gate_dc lo_gate_cm bb_cm drain_dc ib_core gm_id_ma gm_margin tail_margin boost_ma unit_ua unit_margin cross_switch_margin cross_switch_ma boost_margin
 show m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8 m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xcore.xmbd.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8 : id vgs vds vth vdsat
 
 * two-tone transients at codes 0, +16, -16 and the nearest null code; windows 80 to 180 ns
@@ -95,7 +95,7 @@ foreach case 0 1 2 3
   let ta = time[0,9999]
   let tb = time[2000,11999]
 
-* The DAC gate filter and the LO bias still drift slowly. The drift is taken as a straight
+* The LO bias and the IB pin still drift slowly. The drift is taken as a straight
 * line through the means of the two windows, which hold whole periods of every product and
 * of the LO, and is taken out before the 10 MHz projection.
   let va = vo[0,9999]

@@ -84,9 +84,9 @@ into the outputs makes codes c and -c mirror images, so the IM2 phasor is odd in
 At tt the DAC moves 3.86 uA of difference per code (1.93 uA units, 124 uA in all), and the sweep
 over all 64 codes keeps the total within 0.34% and the difference within 0.01 of a step of its line
 (`make dac`). On the whole path at tt with no mismatch, code 0 leaves -121 dBV of IM2 at the I
-output (IIP2 +58 dBm), and the IM2 phasor moves by -115.5 dBV per code at 179 degrees on I and
--114.6 dBV per code at 179 degrees on Q. These come from the two-tone decks of codes 0 and +16 run
-with the mismatch switch off.
+output (IIP2 +57.7 dBm) and -123.7 dBV at the Q output (+60.4 dBm), and the IM2 phasor moves by
+-115.5 dBV per code on I and -114.6 dBV per code on Q. These come from the two-tone bench at tt with mismatch off
+(`make matched`, `signoff sim` with no samples, schematic).
 
 With mismatch (two-tone bench, tt), the slope per code is -117.7 dBV on I for both samples and -115.9
 and -114.3 dBV on Q, against code-0 products of -101.9 to -105.2 dBV on I and -106.5 to -117.1 dBV
@@ -126,8 +126,10 @@ It runs the tests of the measurement code and then `signoff run` on each configu
 | Target | What it runs |
 |---|---|
 | `make sim` | The two-tone bench at tt on both fixed-seed samples |
+| `make matched` | The two-tone bench at tt with mismatch off, for the IM2 slope per code of a matched mixer |
 | `make dac` | The DC sweep of both DACs over all 64 codes at tt |
 | `make oplist` | Vds minus Vdsat of the mixer devices at the LO crossing and peak, and the LNA operating point, at tt |
+| `make blocks` | The block benches at tt: reference, LNA, balun, transconductor, and the I mixer with ideal references |
 | `make unit` | The tests of the measurement code alone |
 
 ## CPU time

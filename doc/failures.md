@@ -53,7 +53,8 @@ and ff_hot lie 2.6 dB apart. Open until the corner work.
 **IB node of the core settles slowly.** The IB pin carries about 7 pF of gate load (boost devices
 and DAC units), about 17 ns with its diode. The boost devices' gate-drain capacitance couples the
 10 MHz common mode of the transconductor drains onto it, and the DAC turns that into IM2 that
-depends on code.
+depends on code. A 48 kohm low-pass in front of the DAC units was tried and removed again (see
+Integration below). The twin group nodes keep the slope on the mismatch axis without it.
 
 **Switch-gate common mode at 1.25 V.** The replica resistor of lo_bias was raised from 20 to
 23 kohm, which gives 1.35 V.
@@ -83,6 +84,26 @@ load is 1.45 kohm now, for 0.39 V at tt.
 to baseband, and the whole path 24.8 dB at tt. The transconductor's degeneration went from 330 to
 250 ohm and the boost from 0.6 to 0.69 mA, for 8.1 dB in the mixer and 26.6 dB on the whole path.
 The mixer's IIP3 fell to about 0.63 V at the gates as a result.
+
+## Corners (first runs, open)
+
+**Conversion gain under 25 dB at ss_cold.** The reference current falls to 33 uA at ss_cold, and
+the whole path gives 24.9 dB in the function bench and 24.4 dB in the two-tone bench there, against
+26.6 and 26.3 dB at tt. Open for the corner work.
+
+Attempt 1: the LNA's damping resistor lengthened from 12/1 to 12/1.4 (62 to 87 ohm), for about
+1 dB more LNA gain. With `signoff sim` on the schematic, the function bench gave 25.95 dB at ss_cold
+and the two-tone bench 25.38 to 25.39 dB there (samples 1 and 2), 27.38 to 27.41 dB at tt. But the
+two-tone bench at ff_hot then put the I mixer of sample 2 at +39.4 dBm after trim (from +40.7 dBm),
+because the mixer input rises with the gain while one code there moves IIP2 by several dB (see the
+next note). Not taken: it moves the miss from one row to another. The cause at ss_cold is the
+reference current, which falls to 33 uA there, and the fix belongs with it.
+
+**Trim slope 25 dB steeper at ff_hot.** The IM2 phasor moves by about -92 dBV per code on I at
+ff_hot against -118 dBV at tt, and the code-0 IIP2 of I is near +30 dBm on both samples. The load
+drops 0.53 V there and the on switch keeps only 0.10 V over Vdsat at the LO peak, so the DAC units
+and switches see much less drain voltage. One code then moves IIP2 by much more, and sample 2 lands
+at +40.7 dBm after trim. Open for the corner work.
 
 ## Integration
 
