@@ -109,7 +109,9 @@ requirements. A row says "open" where its run does not exist yet.
        Each DAC group has an idle twin node steered the other way, so the output capacitance does
        not move with code and the slope stays on the axis of the mismatch IM2.
      - The IM2 slope per code on a matched mixer, measured in the block bench before the unit was
-       kept at 2 uA, and on the whole path at tt without mismatch (see the README). The rows
+       kept at 2 uA (mixer_tb at tt, no mismatch: 2.03 uV per code at the gates' 29 mV, and the
+       products at codes +16 and -16 differ in sign with an even part under 1 uV), and on the
+       whole path at tt without mismatch (see the README). The rows
        trim_reach_i and trim_reach_q hold the IIP2 that a perfect real trim reaches to +40 dBm on
        every corner and sample of the two-tone bench.
    * - C2

@@ -73,8 +73,8 @@ let boost_margin = abs(@m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vds]) -
 print gate_dc lo_gate_cm bb_cm drain_dc ib_core gm_id_ma gm_margin tail_margin boost_ma unit_ua unit_margin cross_switch_margin cross_switch_ma boost_margin
 show m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8 m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xcore.xmbd.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xcore.xmu5_0.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8 : id vgs vds vth vdsat
 
-* two-tone transients at codes 0, +16, -16 and the nearest null code; windows 80 to 180 ns
-* and 100 to 200 ns hold whole periods of every product
+* two-tone transients at codes 0, +16, -16 and the nearest null code; windows 180 to 280 ns
+* and 200 to 300 ns hold whole periods of every product, after the IB pin and LO bias settle
 foreach case 0 1 2 3
   set tag = c0
   if $case = 1
@@ -88,7 +88,7 @@ foreach case 0 1 2 3
   if $case = 3
     set tag = null
   end
-  tran 10p 200n 80n
+  tran 10p 300n 180n
   rusage trantime
   linearize v(bbp) v(bbn) v(inp) v(inn) v(xdut.gate_p) v(xdut.gate_n) v(xdut.drain_p) @m.xdut.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
   let vo = v(bbp) - v(bbn)

@@ -52,6 +52,7 @@ specification's, rows marked "own" are the project's, and a row marked pending i
 | Transconductor Vds over Vdsat, LO crossing and peak | oplist, nominal | at least 0.1 V (own) | 0.43 V | 0.41 V | 0.44 V | met |
 | Switch Vds over Vdsat, LO crossing and peak | oplist, nominal | at least 0 V (own) | 0.37 V | 0.58 V | 0.10 V | met |
 | Tail Vds over Vdsat, LO crossing and peak | oplist, nominal | at least 0 V (own) | 0.16 V | 0.12 V | 0.18 V | met |
+| Transconductor, switch and tail Vds over Vdsat, fast, 85 C, 1.71 V | oplist, nominal, ff_hot at 1.71 V | at least 0.1, 0 and 0 V (own) | | | 0.48, 0.043 and 0.085 V | met |
 | DAC total current spread over 64 codes | dac, nominal | at most 1% (own) | 0.34% | 0.47% | 0.26% | met |
 | DAC difference from its end-point line | dac, nominal | at most 0.5 steps (own) | 0.007 | 0.013 | 0.004 | met |
 
@@ -134,8 +135,12 @@ It runs the tests of the measurement code and then `signoff run` on each configu
 
 ## CPU time
 
-Measured on this machine, one thread per ngspice run. One two-tone transient (260 ns) takes 97 to
-137 CPU seconds in CI, where the six two-tone points run side by side, so a two-tone point of four
-transients takes about 470 CPU seconds. At tt alone, `signoff sim`, the other benches take: function
-52 s, ac 3 s, iref 81 s for the nominal run and ten samples, oplist 26 s and dac 14 s. The whole CI
-(installs, tests and `signoff run` with its two planted faults) took CI_WALL of wall time on 8 cores.
+Measured on this machine, one thread per ngspice run. One two-tone transient (260 ns) takes 85 to
+118 CPU seconds in CI, where the six two-tone points run side by side, so a two-tone point of four
+transients takes 390 to 440 CPU seconds and 306 to 361 s of wall time. At tt alone, `signoff sim`,
+the other benches take: function 52 s, ac 3 s, iref 81 s for the nominal run and ten samples,
+oplist 26 s and dac 14 s. The block benches (`make blocks`) take 1.3 s (bias), 1.1 s (LNA), 5.6 s
+(balun), 1.2 s (transconductor) and 127 s (I mixer, four two-tone transients and the DAC sweep).
+They are listed in the sign-off configuration but judge no row, so `signoff run` names them and
+does not run them. The test command in CI (the tests and `signoff run` with its two planted faults,
+after the installs) took 453 s of wall time on 8 cores.

@@ -133,3 +133,10 @@ language. Comparisons use `gt` and `lt`.
 **Two-tone read off bins.** A plain FFT whose bins did not fall on the tones showed IM3 growing 1:1
 with the input. Every measurement now takes a direct DFT over a whole number of periods of each
 tone.
+
+**Mixer block bench read IM2 before the circuit settled.** Its two windows ran from 80 to 180 ns and
+100 to 200 ns, while the IB pin and the LO bias still moved: 7.0 uV of IM2 at code 0 on a matched
+mixer, with the two windows 7.5 dB apart. The windows now run from 180 to 280 ns and 200 to 300 ns.
+At tt (mixer_tb under `signoff sim`, schematic, no mismatch) the mixer then gives 0.91 uV at code 0
+(IIP2 +57.6 dBm), windows within 1.8 dB, and 2.03 uV per code, 1.3 degrees off the axis of the
+code-0 product.
