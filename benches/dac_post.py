@@ -34,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"dac bench failed: {error}")
-        sys.exit(1)
+    measure.run_bench("dac", main)

@@ -39,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"function bench failed: {error}")
-        sys.exit(1)
+    measure.run_bench("function", main)

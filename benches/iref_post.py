@@ -25,8 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"iref bench failed: {error}")
-        sys.exit(1)
+    measure.run_bench("iref", main)

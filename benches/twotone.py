@@ -186,8 +186,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, OSError) as error:
-        print(f"twotone bench failed: {error}")
-        sys.exit(1)
+    measure.run_bench("twotone", main)

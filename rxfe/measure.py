@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import sys
 
 import numpy as np
 
@@ -197,3 +198,12 @@ def reference_settle_us(time, reference, startup, design, run_length):
     if not math.isfinite(settle):
         return run_length * 1e6
     return settle * 1e6
+
+
+def run_bench(name, main):
+    """Run a bench script's main; a failed measurement or a missing input exits with 1."""
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"{name} bench failed: {error}")
+        sys.exit(1)

@@ -268,3 +268,27 @@ def test_reference_settle_dead_reference_reads_run_length():
     assert measure.reference_settle_us(time, reference, startup, 50e-6, 60e-6) == pytest.approx(60.0)
     time, reference, startup = startup_waveform(level=200e-6)
     assert measure.reference_settle_us(time, reference, startup, 50e-6, 60e-6) == pytest.approx(60.0)
+
+
+def test_run_bench_exits_with_one_on_a_failed_measurement(capsys):
+    def broken():
+        raise measure.MeasureError("no tone at 30 MHz")
+
+    with pytest.raises(SystemExit) as stop:
+        measure.run_bench("function", broken)
+    assert stop.value.code == 1
+    assert "function bench failed: no tone at 30 MHz" in capsys.readouterr().out
+
+
+def test_run_bench_exits_with_one_on_a_missing_input():
+    def missing():
+        open("/nonexistent/run.txt")
+
+    with pytest.raises(SystemExit) as stop:
+        measure.run_bench("dac", missing)
+    assert stop.value.code == 1
+
+
+def test_run_bench_lets_a_good_run_finish(capsys):
+    measure.run_bench("iref", lambda: print("settle_us = 9.5"))
+    assert capsys.readouterr().out == "settle_us = 9.5\n"
