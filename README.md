@@ -135,12 +135,12 @@ It runs the tests of the measurement code and then `signoff run` on each configu
 
 ## CPU time
 
-Measured on this machine, one thread per ngspice run. One two-tone transient (260 ns) takes 85 to
-118 CPU seconds in CI, where the six two-tone points run side by side, so a two-tone point of four
-transients takes 390 to 440 CPU seconds and 306 to 361 s of wall time. At tt alone, `signoff sim`,
+Measured on this machine, one thread per ngspice run. One two-tone transient (260 ns) takes 99 to
+125 CPU seconds in CI, where the six two-tone points run side by side, so a two-tone point of four
+transients takes 445 to 461 CPU seconds and 359 to 403 s of wall time. At tt alone, `signoff sim`,
 the other benches take: function 52 s, ac 3 s, iref 81 s for the nominal run and ten samples,
 oplist 26 s and dac 14 s. The block benches (`make blocks`) take 1.3 s (bias), 1.1 s (LNA), 5.6 s
 (balun), 1.2 s (transconductor) and 127 s (I mixer, four two-tone transients and the DAC sweep).
 They are listed in the sign-off configuration but judge no row, so `signoff run` names them and
 does not run them. The test command in CI (the tests and `signoff run` with its two planted faults,
-after the installs) took 453 s of wall time on 8 cores.
+after the installs) took 503 s of wall time on 8 cores.
