@@ -9,13 +9,14 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from rxfe import measure  # noqa: E402
 
-DEVICES = ["q1", "q2", "q3", "q4", "boost_p", "boost_n", "gm_p", "gm_n", "tail_p", "tail_n"]
 GROUPS = {
     "switch": ["q1", "q2", "q3", "q4"],
     "boost": ["boost_p", "boost_n"],
     "gm": ["gm_p", "gm_n"],
     "tail": ["tail_p", "tail_n"],
 }
+# the columns of oplist.txt after gate_difference, in the order the deck writes them
+DEVICES = [name for names in GROUPS.values() for name in names]
 
 
 def main():
