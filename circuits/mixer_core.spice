@@ -1,6 +1,6 @@
 * mixer core: switching quad, current boost, signed steering trim DAC
 
-.subckt mixer_core VDD VSS DP DN LOP LON BBP BBN IB T5 T4 T3 T2 T1 T0
+.subckt mixer_core VDD VSS DP DN LOP LON BBP BBN IB IBD T5 T4 T3 T2 T1 T0
 
 * switching quad
 XMQ1 BBP LOP DP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 20 um: Vgs near 0.85 V at 0.2 mA keeps the gm drain up at the crossing
@@ -9,12 +9,40 @@ XMQ3 BBN LOP DN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42
 XMQ4 BBP LON DN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * current boost
-XMBD IB IB SBD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 1/14 of a boost source: 50 uA sets 0.7 mA
-XRBD VDD SBD VSS sky130_fd_pr__res_high_po w=1 l=2 $ 50 mV drop at 50 uA, all the headroom the IB pin leaves
-XMBP DP IB SBP VDD sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=42 ad=121.8 as=121.8 pd=864.4 ps=864.4 $ L 0.5 um: low Vsg keeps the IB pin at 0.6 V
-XRBP VDD SBP VSS sky130_fd_pr__res_high_po w=14 l=2 $ 14 x the diode's width
-XMBN DN IB SBN VDD sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=42 ad=121.8 as=121.8 pd=864.4 ps=864.4
-XRBN VDD SBN VSS sky130_fd_pr__res_high_po w=14 l=2
+* Each side is 14 copies of the diode and its resistor, so the ratio holds by construction and the
+* 0.175 V across each resistor sets the match rather than the threshold.
+XMBD IB IB SBD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16 $ L 1 um: six times minimum, Vsg still leaves the IB pin near 0.25 V at 1.71 V
+XRBD VDD SBD VSS sky130_fd_pr__res_high_po w=1 l=10.5 $ 3.5 kohm: 0.175 V at 50 uA
+XMBP DP IB SBP VDD sky130_fd_pr__pfet_01v8 w=560 l=1 nf=56 ad=162.4 as=162.4 pd=1165.6 ps=1165.6 $ 14 x the diode: 0.7 mA
+XMBN DN IB SBN VDD sky130_fd_pr__pfet_01v8 w=560 l=1 nf=56 ad=162.4 as=162.4 pd=1165.6 ps=1165.6
+XRBP0 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP1 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP2 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP3 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP4 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP5 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP6 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP7 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP8 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP9 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP10 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP11 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP12 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBP13 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN0 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN1 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN2 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN3 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN4 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN5 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN6 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN7 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN8 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN9 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN10 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN11 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN12 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XRBN13 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
 
 * trim code inverters
 XMIP0 TB0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -58,78 +86,83 @@ XMSP5 G5 TD5 BBP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd
 XMSN5 G5 TB5 BBN VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMSF GF VSS BBN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ held on, matches the group switches
 
-* unit gate decoupling
-* The units share IB with the boost sources. A low-pass between them settled over hundreds of
-* nanoseconds after the LO started and left a code-dependent drift at the outputs, so IB is only
-* decoupled here.
-XCF0 IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, holds Vsg of the boost and units
+* bias decoupling
+XCF0 IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, holds Vsg of the boost sources
 XCF1 IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2 IBD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds Vsg of the units
+
+* unit diode
+XMUB0 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ five units: 10 uA sets 2 uA a unit
+XMUB1 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMUB2 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMUB3 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMUB4 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 
 * unit current sources
-XMU0_0 G0 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 2 uA at 1.2 V Vsg, Vdsat under 0.2 V
-XMU1_0 G1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU1_1 G1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU2_0 G2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU2_1 G2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU2_2 G2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU2_3 G2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU3_0 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU3_1 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU3_2 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU3_3 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU3_4 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU3_5 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU3_6 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU3_7 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_0 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_1 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_2 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_3 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_4 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_5 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_6 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_7 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_8 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_9 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_10 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_11 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_12 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_13 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_14 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU4_15 G4 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_0 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_1 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_2 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_3 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_4 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_5 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_6 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_7 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_8 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_9 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_10 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_11 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_12 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_13 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_14 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_15 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_16 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_17 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_18 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_19 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_20 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_21 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_22 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_23 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_24 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_25 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_26 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_27 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_28 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_29 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_30 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMU5_31 G5 IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMUF GF IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU0_0 G0 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 3.8/2: area for a 0.5 step match, Vdsat under 0.2 V
+XMU1_0 G1 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU1_1 G1 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU2_0 G2 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU2_1 G2 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU2_2 G2 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU2_3 G2 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_0 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_1 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_2 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_3 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_4 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_5 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_6 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU3_7 G3 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_0 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_1 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_2 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_3 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_4 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_5 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_6 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_7 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_8 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_9 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_10 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_11 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_12 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_13 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_14 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU4_15 G4 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_0 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_1 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_2 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_3 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_4 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_5 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_6 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_7 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_8 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_9 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_10 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_11 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_12 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_13 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_14 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_15 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_16 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_17 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_18 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_19 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_20 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_21 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_22 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_23 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_24 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_25 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_26 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_27 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_28 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_29 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_30 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMU5_31 G5 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMUF GF IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 
 * twin group nodes
 * Each group has an idle twin node steered to the other output, so BBP and BBN carry the same
@@ -160,10 +193,10 @@ XMUD2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 p
 XMUD3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 .ends mixer_core
 
-.subckt mixer_core_i VDD VSS DP DN LOP LON BBP BBN IB T5 T4 T3 T2 T1 T0
-Xcore VDD VSS DP DN LOP LON BBP BBN IB T5 T4 T3 T2 T1 T0 mixer_core
+.subckt mixer_core_i VDD VSS DP DN LOP LON BBP BBN IB IBD T5 T4 T3 T2 T1 T0
+Xcore VDD VSS DP DN LOP LON BBP BBN IB IBD T5 T4 T3 T2 T1 T0 mixer_core
 .ends mixer_core_i
 
-.subckt mixer_core_q VDD VSS DP DN LOP LON BBP BBN IB T5 T4 T3 T2 T1 T0
-Xcore VDD VSS DP DN LOP LON BBP BBN IB T5 T4 T3 T2 T1 T0 mixer_core
+.subckt mixer_core_q VDD VSS DP DN LOP LON BBP BBN IB IBD T5 T4 T3 T2 T1 T0
+Xcore VDD VSS DP DN LOP LON BBP BBN IB IBD T5 T4 T3 T2 T1 T0 mixer_core
 .ends mixer_core_q

@@ -3,7 +3,7 @@
 + TRIMI5 TRIMI4 TRIMI3 TRIMI2 TRIMI1 TRIMI0 TRIMQ5 TRIMQ4 TRIMQ3 TRIMQ2 TRIMQ1 TRIMQ0
 
 * reference
-xbias VDD VSS ib_lna ib_balun ib_gm_i ib_gm_q ib_lo_i ib_lo_q ib_core_i ib_core_q bias
+xbias VDD VSS ib_lna ib_balun ib_gm_i ib_gm_q ib_lo_i ib_lo_q ib_core_i ib_core_q ib_dac_i ib_dac_q bias
 
 * LNA and its coils, outside the drawn core
 xlna VDD VSS RFIN lna_gin lna_gate lna_source lna_out ib_lna lna
@@ -15,8 +15,8 @@ xld VDD lna_out coil l=10n
 xbalun VDD VSS lna_out balun_p balun_n ib_balun balun
 
 * I and Q mixers
-xmixer_i VDD VSS balun_p balun_n LOIP LOIN BBIP BBIN ib_gm_i ib_core_i ib_lo_i
+xmixer_i VDD VSS balun_p balun_n LOIP LOIN BBIP BBIN ib_gm_i ib_core_i ib_dac_i ib_lo_i
 + TRIMI5 TRIMI4 TRIMI3 TRIMI2 TRIMI1 TRIMI0 mixer_i
-xmixer_q VDD VSS balun_p balun_n LOQP LOQN BBQP BBQN ib_gm_q ib_core_q ib_lo_q
+xmixer_q VDD VSS balun_p balun_n LOQP LOQN BBQP BBQN ib_gm_q ib_core_q ib_dac_q ib_lo_q
 + TRIMQ5 TRIMQ4 TRIMQ3 TRIMQ2 TRIMQ1 TRIMQ0 mixer_q
 .ends rxfe
