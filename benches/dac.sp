@@ -1,4 +1,4 @@
-dac: DC sweep of both trim DACs over all 64 codes
+dac: DC sweep of both trim DACs over all 64 codes, baseband loads in place
 .include circuits/rxfe.spice
 .include circuits/mixer_i.spice
 .include circuits/mixer_q.spice
@@ -43,7 +43,7 @@ xdut vdd 0 rfin loip loin loqp loqn bbip bbin bbqp bbqn
 
 .control
 set num_threads=1
-save v(code)
+save v(code) v(bbip) v(bbin) v(bbqp) v(bbqn)
 + @m.xdut.xmixer_i.xcore.xcore.xmsp0.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xmixer_i.xcore.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xmixer_i.xcore.xcore.xmsp2.msky130_fd_pr__pfet_01v8[id]
@@ -75,6 +75,8 @@ let to_p_i = -(@m.xdut.xmixer_i.xcore.xcore.xmsp0.msky130_fd_pr__pfet_01v8[id] +
 let to_n_i = -(@m.xdut.xmixer_i.xcore.xcore.xmsn0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsf.msky130_fd_pr__pfet_01v8[id])
 let to_p_q = -(@m.xdut.xmixer_q.xcore.xcore.xmsp0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8[id])
 let to_n_q = -(@m.xdut.xmixer_q.xcore.xcore.xmsn0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsf.msky130_fd_pr__pfet_01v8[id])
-wrdata dac.txt to_p_i to_n_i to_p_q to_n_q
+let out_i = v(bbip) - v(bbin)
+let out_q = v(bbqp) - v(bbqn)
+wrdata dac.txt to_p_i to_n_i to_p_q to_n_q out_i out_q
 .endc
 .end

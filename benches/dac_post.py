@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Total and difference of each trim DAC over all 64 codes."""
+"""Total and difference of each trim DAC over all 64 codes, and the output offset at full code."""
 
 import os
 import sys
@@ -13,7 +13,7 @@ from rxfe import measure  # noqa: E402
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     code, vectors = measure.read_wrdata(
-        os.path.join(folder, "dac.txt"), ["to_p_i", "to_n_i", "to_p_q", "to_n_q"]
+        os.path.join(folder, "dac.txt"), ["to_p_i", "to_n_i", "to_p_q", "to_n_q", "out_i", "out_q"]
     )
     if len(code) != 64 or code[0] != -32 or code[-1] != 31:
         raise measure.MeasureError(f"expected codes -32 to 31, found {len(code)} points")
@@ -31,6 +31,8 @@ def main():
         print(f"dac_{side}_inl_steps = {np.max(np.abs(difference - line)) / abs(step):.4f}")
         print(f"dac_{side}_dnl_steps = {np.max(np.abs(np.diff(difference) / step - 1.0)):.4f}")
         print(f"dac_{side}_zero_code_ua = {difference[32] * 1e6:.4f}")
+        output = vectors[f"out_{side}"]
+        print(f"dac_{side}_offset_full_mv = {measure.larger_magnitude(output[0], output[-1]) * 1e3:.2f}")
 
 
 if __name__ == "__main__":

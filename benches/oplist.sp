@@ -1,12 +1,19 @@
-oplist: Vds - Vdsat of the mixer devices at the LO crossing and peak, LNA operating point
+oplist: Vds - Vdsat of the mixer devices at the LO crossing and peak with the tones on, LNA operating point
 .include circuits/rxfe.spice
 .include circuits/mixer_i.spice
 .include circuits/mixer_q.spice
 .include benches/stimulus.spice
 .param lo_period={1/940e6}
 
+* two tones at LO+30 and LO+40 MHz, -40 dBm available each
+* Their phases line up at tone_peak. Started in phase, they would cancel at 50 ns, in the middle of
+* the recorded window.
+.param tone_amplitude={sqrt(0.4*pwr(10, -40/10))}
+.param tone_peak=50n
+
 vdd vdd 0 {vdd}
-vrf rf_open 0 0
+vrf0 rf_open rf_series dc 0 sin(0 {tone_amplitude} 970e6 0 0 {-360*970e6*tone_peak})
+vrf1 rf_series 0 dc 0 sin(0 {tone_amplitude} 980e6 0 0 {-360*980e6*tone_peak})
 rrf rf_open rfin 50
 cpad rfin 0 150f
 xlo_i loip loin 0 lo_drive
@@ -34,15 +41,15 @@ echo "lna_m1_margin_v = $&lna_m1_margin_v"
 echo "lna_m2_margin_v = $&lna_m2_margin_v"
 echo "lna_gate_v = $&lna_gate_v"
 echo "lna_out_v = $&lna_out_v"
-let load_drop_v = v(vdd) - (v(bbip) + v(bbin))/2
+let iref_ua = 1e6*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let gm_gate_v = v(xdut.balun_p)
 let lo_gate_cm_v = v(xdut.xmixer_i.gate_p)
-echo "load_drop_v = $&load_drop_v"
+echo "iref_ua = $&iref_ua"
 echo "gm_gate_v = $&gm_gate_v"
 echo "lo_gate_cm_v = $&lo_gate_cm_v"
 
-* mixer devices over LO cycles, I mixer
-save v(xdut.xmixer_i.gate_p) v(xdut.xmixer_i.gate_n)
+* mixer devices over LO cycles with the tones on, I mixer
+save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.xmixer_i.gate_p) v(xdut.xmixer_i.gate_n)
 + @m.xdut.xmixer_i.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmixer_i.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmixer_i.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
@@ -53,7 +60,7 @@ save v(xdut.xmixer_i.gate_p) v(xdut.xmixer_i.gate_n)
 + @m.xdut.xmixer_i.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmixer_i.xgm.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmixer_i.xgm.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10p 60n 50n 10p
+tran 10p 60n 40n 10p
 let q1 = @m.xdut.xmixer_i.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
 let q2 = @m.xdut.xmixer_i.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
 let q3 = @m.xdut.xmixer_i.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
@@ -65,7 +72,11 @@ let gm_n = @m.xdut.xmixer_i.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix
 let tail_p = @m.xdut.xmixer_i.xgm.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_n = @m.xdut.xmixer_i.xgm.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let gate_difference = v(xdut.xmixer_i.gate_p) - v(xdut.xmixer_i.gate_n)
-linearize gate_difference q1 q2 q3 q4 boost_p boost_n gm_p gm_n tail_p tail_n
-wrdata oplist.txt gate_difference q1 q2 q3 q4 boost_p boost_n gm_p gm_n tail_p tail_n
+let drop_ip = v(vdd) - v(bbip)
+let drop_in = v(vdd) - v(bbin)
+let drop_qp = v(vdd) - v(bbqp)
+let drop_qn = v(vdd) - v(bbqn)
+linearize gate_difference drop_ip drop_in drop_qp drop_qn q1 q2 q3 q4 boost_p boost_n gm_p gm_n tail_p tail_n
+wrdata oplist.txt gate_difference drop_ip drop_in drop_qp drop_qn q1 q2 q3 q4 boost_p boost_n gm_p gm_n tail_p tail_n
 .endc
 .end

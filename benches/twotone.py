@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Two-tone bench: untrimmed IIP2, trim pick, trimmed IIP2 and IIP3, numerical floor."""
+"""Two-tone bench: untrimmed IIP2, trim pick and its reach, trimmed IIP2 and IIP3, floor, offset."""
 
 import os
 import subprocess
@@ -134,11 +134,14 @@ def main():
         step = bins(code16, side)
         code, null, slope, residual = measure.real_trim(zero[10], step[10], TRIM_STEP)
         picks[side] = code
+        worstcode = measure.worstcode_product(residual, slope)
         print(f"iip2_{side}_untrimmed_dbm = {measure.iip2_dbm(PIN_DBM, zero[30], zero[10]):.2f}")
         print(f"iip2_{side}_realtrim_dbm = {measure.iip2_dbm(PIN_DBM, zero[30], residual):.2f}")
+        print(f"iip2_{side}_worstcode_dbm = {measure.iip2_dbm(PIN_DBM, zero[30], worstcode):.2f}")
         print(f"im2_{side}_slope_dbv = {measure.db20(slope):.2f}")
         print(f"im2_{side}_code0_dbv = {measure.db20(zero[10]):.2f}")
         print(f"null_{side} = {null:.2f}")
+        print(f"null_margin_{side}_codes = {measure.null_margin_codes(null):.2f}")
     print("pick: code nearest the null of the linear IM2 phasor through codes 0 and +16, "
           "because the model and the trim search are not built yet")
 
@@ -162,6 +165,10 @@ def main():
             print(f"iip2_{side} is floor-limited: the bound with the product at the floor plus 15 dB is printed")
         print(f"iip2_{side}_dbm = {value:.2f}")
         print(f"code_{side} = {picks[side]}")
+        offset = measure.differential_offset(
+            picked[0], picked[1][f"bb{side}p"], picked[1][f"bb{side}n"], WINDOW_START, WINDOW
+        )
+        print(f"bb_offset_{side}_mv = {1e3 * offset:.3f}")
 
         checked = 0
         for name, record in (("code0", code0), ("code16", code16)):

@@ -92,7 +92,7 @@ XCF1 IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF2 IBD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds Vsg of the units
 
 * unit diode
-XMUB0 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ five units: 10 uA sets 2 uA a unit
+XMUB0 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ five units: 5 uA sets 1 uA a unit, for about 2.8 uV of IM2 a code
 XMUB1 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 XMUB2 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 XMUB3 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18

@@ -39,11 +39,12 @@ def read_wrdata(path, names):
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def phasor(time, signal, start, window, frequency):
-    """Complex amplitude of one coherent bin over [start, start + window)."""
-    cycles = frequency * window
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise MeasureError(f"{frequency:g} Hz is not coherent in a {window:g} s window")
+def window_samples(time, signal, start, window):
+    """Times and samples of a uniform record over [start, start + window)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if len(signal) != len(time):
+        raise MeasureError(f"{len(signal)} samples against {len(time)} times")
     step = np.diff(time)
     if len(time) < 3 or np.ptp(step) > 1e-6 * np.mean(step):
         raise MeasureError("samples are not uniform; linearize before writing")
@@ -54,10 +55,34 @@ def phasor(time, signal, start, window, frequency):
         raise MeasureError(
             f"window {start:g}+{window:g} s lies outside the record {time[0]:g}..{time[-1]:g} s"
         )
-    samples = np.asarray(signal[first:first + count], dtype=float)
-    sample_times = time[first:first + count]
+    samples = signal[first:first + count]
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("non-finite samples in the window")
+    return time[first:first + count], samples
+
+
+def phasor(time, signal, start, window, frequency):
+    """Complex amplitude of one coherent bin over [start, start + window)."""
+    cycles = frequency * window
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"{frequency:g} Hz is not coherent in a {window:g} s window")
+    sample_times, samples = window_samples(time, signal, start, window)
     kernel = np.exp(-2j * math.pi * frequency * sample_times)
-    return complex(2.0 * np.sum(samples * kernel) / count)
+    return complex(2.0 * np.sum(samples * kernel) / len(samples))
+
+
+def differential_offset(time, positive, negative, start, window):
+    """Mean of positive - negative over [start, start + window)."""
+    _, high = window_samples(time, positive, start, window)
+    _, low = window_samples(time, negative, start, window)
+    return float(np.mean(high - low))
+
+
+def larger_magnitude(first, second):
+    """The larger of |first| and |second|."""
+    if not (math.isfinite(first) and math.isfinite(second)):
+        raise MeasureError("non-finite value among the end points")
+    return max(abs(first), abs(second))
 
 
 def db20(value):
@@ -134,6 +159,27 @@ def real_trim(at_zero, at_step, step, lowest=-32, highest=31):
     code = int(min(max(round(null), lowest), highest))
     residual = abs((at_zero * slope.conjugate()).imag) / abs(slope)
     return code, null, slope, residual
+
+
+def worstcode_product(residual, slope):
+    """IM2 left by a perfect real trim with the code half a step off the null.
+
+    The residual lies at right angles to the slope, so the two add as a sum of squares."""
+    if not math.isfinite(residual) or residual < 0.0:
+        raise MeasureError(f"residual {residual!r} is not a magnitude")
+    step = abs(slope)
+    if not math.isfinite(step):
+        raise MeasureError("non-finite slope")
+    if step == 0.0:
+        raise MeasureError("the IM2 phasor does not move with code")
+    return math.hypot(residual, step / 2.0)
+
+
+def null_margin_codes(null, lowest=-32, highest=31):
+    """Codes from the unrounded null to the nearer end of the range, negative outside it."""
+    if not math.isfinite(null):
+        raise MeasureError(f"null {null!r} is not a number")
+    return min(null - lowest, highest - null)
 
 
 def trim_bits(code):

@@ -56,6 +56,43 @@ def test_phasor_refuses_window_past_record():
         measure.phasor(time, signal, 50e-9, WINDOW, 30e6)
 
 
+# baseband offset
+
+def test_differential_offset_known_answer_and_sign():
+    time, positive = record([(0.1, 30e6, 10.0), (0.05, 40e6, -30.0), (0.02, 940e6, 0.0)])
+    _, negative = record([(0.1, 30e6, 190.0), (0.05, 40e6, 150.0)])
+    positive = positive + 1.2
+    negative = negative + 1.2035
+    value = measure.differential_offset(time, positive, negative, 50e-9, WINDOW)
+    assert value == pytest.approx(-3.5e-3, abs=1e-9)
+    assert measure.differential_offset(time, negative, positive, 50e-9, WINDOW) == pytest.approx(3.5e-3, abs=1e-9)
+
+
+def test_differential_offset_refuses_garbage():
+    time, signal = record([(0.1, 30e6, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.differential_offset(time, signal, signal[:-5], 50e-9, WINDOW)
+    with pytest.raises(measure.MeasureError):
+        measure.differential_offset(time, signal, signal, 100e-9, WINDOW)
+    broken = signal.copy()
+    broken[8000] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.differential_offset(time, broken, signal, 50e-9, WINDOW)
+
+
+def test_larger_magnitude_in_both_orders():
+    assert measure.larger_magnitude(-0.12, 0.08) == pytest.approx(0.12)
+    assert measure.larger_magnitude(0.08, -0.12) == pytest.approx(0.12)
+    assert measure.larger_magnitude(0.05, -0.03) == pytest.approx(0.05)
+
+
+def test_larger_magnitude_refuses_garbage():
+    with pytest.raises(measure.MeasureError):
+        measure.larger_magnitude(float("nan"), 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.larger_magnitude(0.1, float("inf"))
+
+
 # reading simulator output
 
 def write(path, text):
@@ -189,6 +226,46 @@ def test_real_trim_clamps_to_range():
 def test_real_trim_refuses_flat_phasor():
     with pytest.raises(measure.MeasureError):
         measure.real_trim(1e-6, 1e-6, 16)
+
+
+def test_worstcode_adds_half_a_step_at_right_angles():
+    slope = 8e-7 * np.exp(1j * math.radians(-65))
+    assert measure.worstcode_product(3e-7, slope) == pytest.approx(5e-7, rel=1e-12)
+    assert measure.worstcode_product(0.0, -slope) == pytest.approx(4e-7, rel=1e-12)
+    assert measure.iip2_dbm(-40.0, 1.0, measure.worstcode_product(3e-7, slope)) == pytest.approx(86.0206, abs=1e-4)
+
+
+def test_worstcode_from_the_real_trim_of_a_known_phasor():
+    slope = 1e-6 * np.exp(1j * math.radians(30))
+    orthogonal = 3e-7 * np.exp(1j * math.radians(120))
+    at_zero = 6.4 * slope + orthogonal
+    _, _, found, residual = measure.real_trim(at_zero, at_zero + 16 * slope, 16)
+    assert measure.worstcode_product(residual, found) == pytest.approx(math.hypot(3e-7, 5e-7), rel=1e-9)
+
+
+def test_worstcode_refuses_garbage():
+    for residual, slope in ((float("nan"), 1e-6), (-1e-7, 1e-6), (1e-7, complex(float("inf"), 0.0)), (1e-7, 0j)):
+        with pytest.raises(measure.MeasureError):
+            measure.worstcode_product(residual, slope)
+
+
+def test_null_margin_known_answer_at_each_end():
+    assert measure.null_margin_codes(-20.0) == pytest.approx(12.0)
+    assert measure.null_margin_codes(20.0) == pytest.approx(11.0)
+    assert measure.null_margin_codes(-28.5) == pytest.approx(3.5)
+    assert measure.null_margin_codes(27.5) == pytest.approx(3.5)
+    assert measure.null_margin_codes(0.0) == pytest.approx(31.0)
+
+
+def test_null_margin_negative_outside_the_range():
+    assert measure.null_margin_codes(-34.0) == pytest.approx(-2.0)
+    assert measure.null_margin_codes(33.0) == pytest.approx(-2.0)
+
+
+def test_null_margin_refuses_garbage():
+    for null in (float("nan"), float("inf")):
+        with pytest.raises(measure.MeasureError):
+            measure.null_margin_codes(null)
 
 
 def test_trim_bits_twos_complement():

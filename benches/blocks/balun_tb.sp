@@ -11,8 +11,8 @@ rsrc SRC IN 100
 ibal VDD IBB 50u
 vbal VDD VDDB 0
 xdut VDDB 0 IN OUTP OUTN IBB balun
-igi VDD IBI 50u
-igq VDD IBQ 50u
+igi VDD IBI 100u
+igq VDD IBQ 100u
 xgmi VDD 0 OUTP OUTN DPI DNI IBI mixer_gm
 xgmq VDD 0 OUTP OUTN DPQ DNQ IBQ mixer_gm
 vdpi DPI 0 0.7

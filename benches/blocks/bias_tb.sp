@@ -2,7 +2,7 @@
 .param vdd=1.8
 
 vdd VDD 0 pwl(0 0 10u {vdd})
-xdut VDD 0 LNA BAL GMI GMQ LOI LOQ CI CQ bias
+xdut VDD 0 LNA BAL GMI GMQ LOI LOQ CI CQ DI DQ bias
 
 * sourced outputs into nmos diodes
 vmlna LNA LNAD 0
@@ -23,10 +23,14 @@ vmci CID CI 0
 XDci CID CID VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 vmcq CQD CQ 0
 XDcq CQD CQD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+vmdi DID DI 0
+XDdi DID DID VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmdq DQD DQ 0
+XDdq DQD DQD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .save @m.xdut.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmstart.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xmsense.msky130_fd_pr__pfet_01v8[id]
-.save i(vmlna) i(vmbal) i(vmgmi) i(vmgmq) i(vmloi) i(vmloq) i(vmci) i(vmcq) i(vdd)
+.save i(vmlna) i(vmbal) i(vmgmi) i(vmgmq) i(vmloi) i(vmloq) i(vmci) i(vmcq) i(vmdi) i(vmdq) i(vdd)
 .save v(LNA) v(CI)
 
 .control
@@ -56,9 +60,11 @@ let loi_ua = i(vmloi)[n] * 1e6
 let loq_ua = i(vmloq)[n] * 1e6
 let ci_ua = i(vmci)[n] * 1e6
 let cq_ua = i(vmcq)[n] * 1e6
+let di_ua = i(vmdi)[n] * 1e6
+let dq_ua = i(vmdq)[n] * 1e6
 let supply_ua = -i(vdd)[n] * 1e6
 let lna_pin_v = v(LNA)[n]
 let ci_pin_v = v(CI)[n]
-print settle_us iref_ua startup_ua lna_ua bal_ua gmi_ua gmq_ua loi_ua loq_ua ci_ua cq_ua supply_ua lna_pin_v ci_pin_v
+print settle_us iref_ua startup_ua lna_ua bal_ua gmi_ua gmq_ua loi_ua loq_ua ci_ua cq_ua di_ua dq_ua supply_ua lna_pin_v ci_pin_v
 .endc
 .end

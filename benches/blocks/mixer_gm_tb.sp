@@ -2,7 +2,7 @@ mixer_gm block bench
 vdd VDD 0 {vdd}
 
 * AC-coupled copy: operating point, gm, input capacitance
-ib1 VDD IB1 50u
+ib1 VDD IB1 100u
 vdp1 DP1 0 0.7
 vdn1 DN1 0 0.7
 vin IN 0 0 ac 1
@@ -16,7 +16,7 @@ vsup VDD VDD1 0
 xdut VDD1 0 INP1 INN1 DP1 DN1 IB1 mixer_gm
 
 * DC-driven copy: third-order sweep and drain headroom
-ib2 VDD IB2 50u
+ib2 VDD IB2 100u
 vdp2 DP2 0 0.7
 vdn2 DN2 DP2 0
 vcm CM 0 1.0

@@ -24,8 +24,9 @@ vln2 lon2 lon1 pwl(0 -0.5 {tstart} -0.5 {tstart+50p} 0)
 rln lon2 LONIN 50
 
 * references
-igm VDD IBGM 50u
+igm VDD IBGM 100u
 ibc IBC 0 50u
+ibd IBD 0 5u
 ilo VDD IBLO 50u
 
 * trim pins
@@ -42,7 +43,7 @@ rt2 t2s T2 1k
 rt1 t1s T1 1k
 rt0 t0s T0 1k
 
-xdut VDD 0 INP INN LOPIN LONIN BBP BBN IBGM IBC IBLO T5 T4 T3 T2 T1 T0 mixer_i
+xdut VDD 0 INP INN LOPIN LONIN BBP BBN IBGM IBC IBD IBLO T5 T4 T3 T2 T1 T0 mixer_i
 
 * baseband load
 rbb BBP BBN 10k
