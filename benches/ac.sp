@@ -17,13 +17,13 @@ rloip lo_mean loip 50
 rloin lo_mean loin 50
 rloqp lo_mean loqp 50
 rloqn lo_mean loqn 50
-xtrim_i ti5 ti4 ti3 ti2 ti1 ti0 0 trim_drive high={vdd}
-xtrim_q tq5 tq4 tq3 tq2 tq1 tq0 0 trim_drive high={vdd}
+xtrim_i ti6 ti5 ti4 ti3 ti2 ti1 ti0 0 trim_drive high={vdd}
+xtrim_q tq6 tq5 tq4 tq3 tq2 tq1 tq0 0 trim_drive high={vdd}
 xload_i bbip bbin baseband_load
 xload_q bbqp bbqn baseband_load
 
 xdut vdd 0 rfin loip loin loqp loqn bbip bbin bbqp bbqn
-+ ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 rxfe
++ ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0 rxfe
 
 .control
 set num_threads=1

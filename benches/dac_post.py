@@ -15,8 +15,9 @@ def main():
     code, vectors = measure.read_wrdata(
         os.path.join(folder, "dac.txt"), ["to_p_i", "to_n_i", "to_p_q", "to_n_q", "out_i", "out_q"]
     )
-    if len(code) != 64 or code[0] != -32 or code[-1] != 31:
-        raise measure.MeasureError(f"expected codes -32 to 31, found {len(code)} points")
+    lowest, highest = measure.CODE_LOWEST, measure.CODE_HIGHEST
+    if len(code) != highest - lowest + 1 or code[0] != lowest or code[-1] != highest:
+        raise measure.MeasureError(f"expected codes {lowest} to {highest}, found {len(code)} points")
     for side in ("i", "q"):
         to_p = np.abs(vectors[f"to_p_{side}"])
         to_n = np.abs(vectors[f"to_n_{side}"])
@@ -30,7 +31,7 @@ def main():
         print(f"dac_{side}_total_spread_pct = {100 * np.ptp(total) / np.mean(total):.4f}")
         print(f"dac_{side}_inl_steps = {np.max(np.abs(difference - line)) / abs(step):.4f}")
         print(f"dac_{side}_dnl_steps = {np.max(np.abs(np.diff(difference) / step - 1.0)):.4f}")
-        print(f"dac_{side}_zero_code_ua = {difference[32] * 1e6:.4f}")
+        print(f"dac_{side}_zero_code_ua = {difference[-lowest] * 1e6:.4f}")
         output = vectors[f"out_{side}"]
         print(f"dac_{side}_offset_full_mv = {measure.larger_magnitude(output[0], output[-1]) * 1e3:.2f}")
 

@@ -14,13 +14,13 @@ cpad rfin 0 150f
 
 xlo_i loip loin 0 lo_drive
 xlo_q loqp loqn 0 lo_drive delay={lo_period/4}
-xtrim_i ti5 ti4 ti3 ti2 ti1 ti0 0 trim_drive high={vdd}
-xtrim_q tq5 tq4 tq3 tq2 tq1 tq0 0 trim_drive high={vdd}
+xtrim_i ti6 ti5 ti4 ti3 ti2 ti1 ti0 0 trim_drive high={vdd}
+xtrim_q tq6 tq5 tq4 tq3 tq2 tq1 tq0 0 trim_drive high={vdd}
 xload_i bbip bbin baseband_load
 xload_q bbqp bbqn baseband_load
 
 xdut vdd 0 rfin loip loin loqp loqn bbip bbin bbqp bbqn
-+ ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 rxfe
++ ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0 rxfe
 
 .control
 set num_threads=1

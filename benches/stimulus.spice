@@ -11,14 +11,16 @@ rp p_open P 50
 rn n_open N 50
 .ends lo_drive
 
-* trim code: six pins through 1 kohm, two's complement bits at 0 or vdd
-.subckt trim_drive B5 B4 B3 B2 B1 B0 VSS bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 high=1.8
+* trim code: seven pins through 1 kohm, two's complement bits at 0 or vdd
+.subckt trim_drive B6 B5 B4 B3 B2 B1 B0 VSS bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 high=1.8
+v6 o6 VSS {bit6*high}
 v5 o5 VSS {bit5*high}
 v4 o4 VSS {bit4*high}
 v3 o3 VSS {bit3*high}
 v2 o2 VSS {bit2*high}
 v1 o1 VSS {bit1*high}
 v0 o0 VSS {bit0*high}
+r6 o6 B6 1k
 r5 o5 B5 1k
 r4 o4 B4 1k
 r3 o3 B3 1k

@@ -34,8 +34,8 @@ set norefvalue
 
 def deck(name, code_i, code_q, tones):
     amplitude = measure.open_circuit_amplitude(PIN_DBM)
-    bits_i = " ".join(f"bit{5 - index}={value}" for index, value in enumerate(measure.trim_bits(code_i)))
-    bits_q = " ".join(f"bit{5 - index}={value}" for index, value in enumerate(measure.trim_bits(code_q)))
+    bits_i = " ".join(f"bit{6 - index}={value}" for index, value in enumerate(measure.trim_bits(code_i)))
+    bits_q = " ".join(f"bit{6 - index}={value}" for index, value in enumerate(measure.trim_bits(code_q)))
     sources = []
     node = "rf_open"
     for index, tone in enumerate(tones):
@@ -59,13 +59,13 @@ cpad rfin 0 150f
 
 xlo_i loip loin 0 lo_drive
 xlo_q loqp loqn 0 lo_drive delay={{lo_period/4}}
-xtrim_i ti5 ti4 ti3 ti2 ti1 ti0 0 trim_drive high={{vdd}} {bits_i}
-xtrim_q tq5 tq4 tq3 tq2 tq1 tq0 0 trim_drive high={{vdd}} {bits_q}
+xtrim_i ti6 ti5 ti4 ti3 ti2 ti1 ti0 0 trim_drive high={{vdd}} {bits_i}
+xtrim_q tq6 tq5 tq4 tq3 tq2 tq1 tq0 0 trim_drive high={{vdd}} {bits_q}
 xload_i bbip bbin baseband_load
 xload_q bbqp bbqn baseband_load
 
 xdut vdd 0 rfin loip loin loqp loqn bbip bbin bbqp bbqn
-+ ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 rxfe
++ ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0 rxfe
 
 .control
 set num_threads=1

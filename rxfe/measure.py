@@ -8,6 +8,9 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 T_REFERENCE = 290.0
+TRIM_BITS = 7
+CODE_LOWEST = -(1 << (TRIM_BITS - 1))
+CODE_HIGHEST = (1 << (TRIM_BITS - 1)) - 1
 
 
 class MeasureError(Exception):
@@ -145,7 +148,7 @@ def settled(first, second, tolerance_db=1.0):
     return abs(db20(first) - db20(second)) <= tolerance_db
 
 
-def real_trim(at_zero, at_step, step, lowest=-32, highest=31):
+def real_trim(at_zero, at_step, step, lowest=CODE_LOWEST, highest=CODE_HIGHEST):
     """Null of the linear phasor P(c) = P0 + c*S for a real code c.
 
     Returns the code nearest the null, the unrounded null, the slope S per
@@ -175,7 +178,7 @@ def worstcode_product(residual, slope):
     return math.hypot(residual, step / 2.0)
 
 
-def null_margin_codes(null, lowest=-32, highest=31):
+def null_margin_codes(null, lowest=CODE_LOWEST, highest=CODE_HIGHEST):
     """Codes from the unrounded null to the nearer end of the range, negative outside it."""
     if not math.isfinite(null):
         raise MeasureError(f"null {null!r} is not a number")
@@ -183,11 +186,11 @@ def null_margin_codes(null, lowest=-32, highest=31):
 
 
 def trim_bits(code):
-    """Pin levels TRIM5..TRIM0 of a two's complement trim code."""
-    if not isinstance(code, int) or not -32 <= code <= 31:
+    """Pin levels TRIM6..TRIM0 of a two's complement trim code."""
+    if not isinstance(code, int) or not CODE_LOWEST <= code <= CODE_HIGHEST:
         raise MeasureError(f"trim code {code!r} is out of range")
-    word = code & 0x3F
-    return [(word >> bit) & 1 for bit in range(5, -1, -1)]
+    word = code & ((1 << TRIM_BITS) - 1)
+    return [(word >> bit) & 1 for bit in range(TRIM_BITS - 1, -1, -1)]
 
 
 def worst(values, pick):

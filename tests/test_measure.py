@@ -220,7 +220,10 @@ def test_real_trim_sign_follows_slope():
 def test_real_trim_clamps_to_range():
     code, null, _, _ = measure.real_trim(100.0, 116.0, 16)
     assert null == pytest.approx(-100.0)
-    assert code == -32
+    assert code == -64
+    code, null, _, _ = measure.real_trim(-100.0, -84.0, 16)
+    assert null == pytest.approx(100.0)
+    assert code == 63
 
 
 def test_real_trim_refuses_flat_phasor():
@@ -250,16 +253,16 @@ def test_worstcode_refuses_garbage():
 
 
 def test_null_margin_known_answer_at_each_end():
-    assert measure.null_margin_codes(-20.0) == pytest.approx(12.0)
-    assert measure.null_margin_codes(20.0) == pytest.approx(11.0)
-    assert measure.null_margin_codes(-28.5) == pytest.approx(3.5)
-    assert measure.null_margin_codes(27.5) == pytest.approx(3.5)
-    assert measure.null_margin_codes(0.0) == pytest.approx(31.0)
+    assert measure.null_margin_codes(-52.0) == pytest.approx(12.0)
+    assert measure.null_margin_codes(52.0) == pytest.approx(11.0)
+    assert measure.null_margin_codes(-60.5) == pytest.approx(3.5)
+    assert measure.null_margin_codes(59.5) == pytest.approx(3.5)
+    assert measure.null_margin_codes(0.0) == pytest.approx(63.0)
 
 
 def test_null_margin_negative_outside_the_range():
-    assert measure.null_margin_codes(-34.0) == pytest.approx(-2.0)
-    assert measure.null_margin_codes(33.0) == pytest.approx(-2.0)
+    assert measure.null_margin_codes(-66.0) == pytest.approx(-2.0)
+    assert measure.null_margin_codes(65.0) == pytest.approx(-2.0)
 
 
 def test_null_margin_refuses_garbage():
@@ -269,16 +272,16 @@ def test_null_margin_refuses_garbage():
 
 
 def test_trim_bits_twos_complement():
-    assert measure.trim_bits(0) == [0, 0, 0, 0, 0, 0]
-    assert measure.trim_bits(16) == [0, 1, 0, 0, 0, 0]
-    assert measure.trim_bits(-1) == [1, 1, 1, 1, 1, 1]
-    assert measure.trim_bits(-32) == [1, 0, 0, 0, 0, 0]
-    assert measure.trim_bits(31) == [0, 1, 1, 1, 1, 1]
-    assert measure.trim_bits(3) == [0, 0, 0, 0, 1, 1]
+    assert measure.trim_bits(0) == [0, 0, 0, 0, 0, 0, 0]
+    assert measure.trim_bits(16) == [0, 0, 1, 0, 0, 0, 0]
+    assert measure.trim_bits(-1) == [1, 1, 1, 1, 1, 1, 1]
+    assert measure.trim_bits(-64) == [1, 0, 0, 0, 0, 0, 0]
+    assert measure.trim_bits(63) == [0, 1, 1, 1, 1, 1, 1]
+    assert measure.trim_bits(-3) == [1, 1, 1, 1, 1, 0, 1]
 
 
 def test_trim_bits_refuses_out_of_range():
-    for code in (32, -33, 1.5):
+    for code in (64, -65, 1.5):
         with pytest.raises(measure.MeasureError):
             measure.trim_bits(code)
 

@@ -1,4 +1,4 @@
-* I mixer with its transconductor: gain, IM2 and trim, IM3, DAC sweep
+* I mixer with its transconductor: gain, IM2 and trim, IM3
 .include circuits/mixer_i.spice
 .param vdd=1.8
 .param vamp=30m
@@ -30,12 +30,14 @@ ibd IBD 0 5u
 ilo VDD IBLO 50u
 
 * trim pins
+vt6 t6s 0 dc 0
 vt5 t5s 0 dc 0
 vt4 t4s 0 dc 0
 vt3 t3s 0 dc 0
 vt2 t2s 0 dc 0
 vt1 t1s 0 dc 0
 vt0 t0s 0 dc 0
+rt6 t6s T6 1k
 rt5 t5s T5 1k
 rt4 t4s T4 1k
 rt3 t3s T3 1k
@@ -43,7 +45,7 @@ rt2 t2s T2 1k
 rt1 t1s T1 1k
 rt0 t0s T0 1k
 
-xdut VDD 0 INP INN LOPIN LONIN BBP BBN IBGM IBC IBD IBLO T5 T4 T3 T2 T1 T0 mixer_i
+xdut VDD 0 INP INN LOPIN LONIN BBP BBN IBGM IBC IBD IBLO T6 T5 T4 T3 T2 T1 T0 mixer_i
 
 * baseband load
 rbb BBP BBN 10k
@@ -84,6 +86,7 @@ foreach case 0 1 2 3
   end
   if $case = 2
     alter vt5 dc = 1.8
+    alter vt6 dc = 1.8
     set tag = m16
   end
   if $case = 3
@@ -156,17 +159,18 @@ foreach case 0 1 2 3
     let slope_mag = sqrt(slope_re^2 + slope_im^2)
     let null_code = -($re_c0*slope_re + $im_c0*slope_im)/slope_mag^2
     let code = floor(null_code + 0.5)
-    let code = code - (code gt 31)*(code - 31) - (code lt -32)*(code + 32)
+    let code = code - (code gt 63)*(code - 63) - (code lt -64)*(code + 64)
     let lin_re = $re_c0 + code*slope_re
     let lin_im = $im_c0 + code*slope_im
     let im2_linear_trimmed = sqrt(lin_re^2 + lin_im^2)
-    let tp = code + 64*(code lt 0)
+    let tp = code + 128*(code lt 0)
     let b0 = 1.8*(tp - 2*floor(tp/2))
     let b1 = 1.8*(floor(tp/2) - 2*floor(tp/4))
     let b2 = 1.8*(floor(tp/4) - 2*floor(tp/8))
     let b3 = 1.8*(floor(tp/8) - 2*floor(tp/16))
     let b4 = 1.8*(floor(tp/16) - 2*floor(tp/32))
-    let b5 = 1.8*floor(tp/32)
+    let b5 = 1.8*(floor(tp/32) - 2*floor(tp/64))
+    let b6 = 1.8*floor(tp/64)
     set null_code = "$&null_code"
     set code = "$&code"
     set slope_re = "$&slope_re"
@@ -178,6 +182,7 @@ foreach case 0 1 2 3
     alter vt3 dc = $&b3
     alter vt4 dc = $&b4
     alter vt5 dc = $&b5
+    alter vt6 dc = $&b6
   end
   setplot const
 end
@@ -187,6 +192,7 @@ alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = 0
+alter vt6 dc = 0
 
 * trim figures; IIP2 to RFIN takes 30 mV at the gates for -40 dBm
 let im2_slope_uv_per_code = 1e6*sqrt(($slope_re)^2 + ($slope_im)^2)
@@ -210,61 +216,5 @@ print im2_slope_uv_per_code im2_slope_deg im2_c0_uv im2_c0_deg axis_error_deg im
 print im2_null_code im2_trim_code im2_linear_trimmed_uv im2_trimmed_uv trim_gain_db
 print iip2_rfin_dbm_c0 iip2_rfin_dbm_trimmed iip2_rfin_dbm_half_lsb iip2_gate_v_c0 iip2_gate_v_trimmed
 
-* DAC sweep over every code, LO pins at DC: endpoints first, then every code against
-* the line through them
-set maxdev = 0
-set totmax = 0
-set totmin = 1
-foreach pass 0 1
-  if $pass = 0
-    set codes = ( -32 31 )
-  else
-    set codes = ( -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
-  end
-  foreach c $codes
-    let tp = $c + 64*($c lt 0)
-    let b0 = 1.8*(tp - 2*floor(tp/2))
-    let b1 = 1.8*(floor(tp/2) - 2*floor(tp/4))
-    let b2 = 1.8*(floor(tp/4) - 2*floor(tp/8))
-    let b3 = 1.8*(floor(tp/8) - 2*floor(tp/16))
-    let b4 = 1.8*(floor(tp/16) - 2*floor(tp/32))
-    let b5 = 1.8*floor(tp/32)
-    alter vt0 dc = $&b0
-    alter vt1 dc = $&b1
-    alter vt2 dc = $&b2
-    alter vt3 dc = $&b3
-    alter vt4 dc = $&b4
-    alter vt5 dc = $&b5
-    op
-    let ip = @m.xdut.xcore.xcore.xmsp0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8[id]
-    let in = @m.xdut.xcore.xcore.xmsn0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsn5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xcore.xmsf.msky130_fd_pr__pfet_01v8[id]
-    let tot = abs(ip + in)
-    let dif = abs(ip) - abs(in)
-    if $pass = 0
-      if $c = -32
-        set dlo = "$&dif"
-      else
-        set dhi = "$&dif"
-      end
-    else
-      let dev = abs(dif - $dlo - ($c+32)*($dhi - $dlo)/63)
-      if dev > $maxdev
-        set maxdev = "$&dev"
-      end
-      if tot > $totmax
-        set totmax = "$&tot"
-      end
-      if tot < $totmin
-        set totmin = "$&tot"
-      end
-    end
-  end
-end
-let dac_step_ua = 1e6*($dhi - $dlo)/63
-let dac_total_ua = 1e6*$totmax
-let dac_total_spread_ua = 1e6*($totmax - $totmin)
-let dac_inl_ua = 1e6*$maxdev
-let dac_inl_lsb = $maxdev/(($dhi - $dlo)/63)
-print dac_step_ua dac_total_ua dac_total_spread_ua dac_inl_ua dac_inl_lsb
 .endc
 .end
