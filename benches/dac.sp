@@ -46,44 +46,22 @@ xdut vdd 0 rfin loip loin loqp loqn bbip bbin bbqp bbqn
 
 .control
 set num_threads=1
+* Currents are read in the mixer loads and the baseband loads, because the drawn I core is
+* extracted flat. With the LO at DC the switch currents do not move with code, so the loads
+* carry the DAC's moves.
 save v(code) v(bbip) v(bbin) v(bbqp) v(bbqn)
-+ @m.xdut.xmixer_i.xcore.xcore.xmsp0.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsp2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsp3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsp4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsp6.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsn0.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsn1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsn2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsn3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsn4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsn5.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsn6.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_i.xcore.xcore.xmsf.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsp0.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsp2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsp3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsp4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsp6.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsn0.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsn1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsn2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsn3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsn4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsn5.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsn6.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xmixer_q.xcore.xcore.xmsf.msky130_fd_pr__pfet_01v8[id]
++ @r.xdut.xmixer_i.xload.xrlp.rbody[i] @r.xdut.xmixer_i.xload.xrln.rbody[i]
++ @r.xdut.xmixer_q.xload.xrlp.rbody[i] @r.xdut.xmixer_q.xload.xrln.rbody[i]
++ @r.xload_i.r1[i] @r.xload_q.r1[i]
 dc vcode -64 63 1
-let to_p_i = -(@m.xdut.xmixer_i.xcore.xcore.xmsp0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsp2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsp3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsp4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsp6.msky130_fd_pr__pfet_01v8[id])
-let to_n_i = -(@m.xdut.xmixer_i.xcore.xcore.xmsn0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsn6.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_i.xcore.xcore.xmsf.msky130_fd_pr__pfet_01v8[id])
-let to_p_q = -(@m.xdut.xmixer_q.xcore.xcore.xmsp0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsp6.msky130_fd_pr__pfet_01v8[id])
-let to_n_q = -(@m.xdut.xmixer_q.xcore.xcore.xmsn0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsn6.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmixer_q.xcore.xcore.xmsf.msky130_fd_pr__pfet_01v8[id])
+let to_p_i = @r.xdut.xmixer_i.xload.xrlp.rbody[i]
+let to_n_i = @r.xdut.xmixer_i.xload.xrln.rbody[i]
+let to_p_q = @r.xdut.xmixer_q.xload.xrlp.rbody[i]
+let to_n_q = @r.xdut.xmixer_q.xload.xrln.rbody[i]
+let across_i = @r.xload_i.r1[i]
+let across_q = @r.xload_q.r1[i]
 let out_i = v(bbip) - v(bbin)
 let out_q = v(bbqp) - v(bbqn)
-wrdata dac.txt to_p_i to_n_i to_p_q to_n_q out_i out_q
+wrdata dac.txt to_p_i to_n_i to_p_q to_n_q across_i across_q out_i out_q
 .endc
 .end

@@ -43,35 +43,35 @@ echo "lna_gate_v = $&lna_gate_v"
 echo "lna_out_v = $&lna_out_v"
 let iref_ua = 1e6*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let gm_gate_v = v(xdut.balun_p)
-let lo_gate_cm_v = v(xdut.xmixer_i.gate_p)
+let lo_gate_cm_v = v(xdut.xmixer_q.gate_p)
 echo "iref_ua = $&iref_ua"
 echo "gm_gate_v = $&gm_gate_v"
 echo "lo_gate_cm_v = $&lo_gate_cm_v"
 
-* mixer devices over LO cycles with the tones on, I mixer
-save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.xmixer_i.gate_p) v(xdut.xmixer_i.gate_n)
-+ @m.xdut.xmixer_i.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmixer_i.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmixer_i.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmixer_i.xcore.xcore.xmq4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xcore.xcore.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmixer_i.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmixer_i.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmixer_i.xcore.xcore.xmbn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmixer_i.xcore.xcore.xmbn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmixer_i.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmixer_i.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmixer_i.xgm.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmixer_i.xgm.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_i.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+* mixer devices over LO cycles with the tones on, Q mixer, whose core stays schematic
+save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.xmixer_q.gate_p) v(xdut.xmixer_q.gate_n)
++ @m.xdut.xmixer_q.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmixer_q.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmixer_q.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmixer_q.xcore.xcore.xmq4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xcore.xcore.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmixer_q.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmixer_q.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmixer_q.xcore.xcore.xmbn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmixer_q.xcore.xcore.xmbn.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmixer_q.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmixer_q.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmixer_q.xgm.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmixer_q.xgm.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10p 60n 40n 10p
-let q1 = @m.xdut.xmixer_i.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-let q2 = @m.xdut.xmixer_i.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-let q3 = @m.xdut.xmixer_i.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-let q4 = @m.xdut.xmixer_i.xcore.xcore.xmq4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xcore.xcore.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
-let boost_p = abs(@m.xdut.xmixer_i.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmixer_i.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vdsat])
-let boost_n = abs(@m.xdut.xmixer_i.xcore.xcore.xmbn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmixer_i.xcore.xcore.xmbn.msky130_fd_pr__pfet_01v8[vdsat])
-let gm_p = @m.xdut.xmixer_i.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_n = @m.xdut.xmixer_i.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_p = @m.xdut.xmixer_i.xgm.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_n = @m.xdut.xmixer_i.xgm.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_i.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let gate_difference = v(xdut.xmixer_i.gate_p) - v(xdut.xmixer_i.gate_n)
+let q1 = @m.xdut.xmixer_q.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
+let q2 = @m.xdut.xmixer_q.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
+let q3 = @m.xdut.xmixer_q.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
+let q4 = @m.xdut.xmixer_q.xcore.xcore.xmq4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xcore.xcore.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
+let boost_p = abs(@m.xdut.xmixer_q.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmixer_q.xcore.xcore.xmbp.msky130_fd_pr__pfet_01v8[vdsat])
+let boost_n = abs(@m.xdut.xmixer_q.xcore.xcore.xmbn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmixer_q.xcore.xcore.xmbn.msky130_fd_pr__pfet_01v8[vdsat])
+let gm_p = @m.xdut.xmixer_q.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_n = @m.xdut.xmixer_q.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_p = @m.xdut.xmixer_q.xgm.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_n = @m.xdut.xmixer_q.xgm.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let gate_difference = v(xdut.xmixer_q.gate_p) - v(xdut.xmixer_q.gate_n)
 let drop_ip = v(vdd) - v(bbip)
 let drop_in = v(vdd) - v(bbin)
 let drop_qp = v(vdd) - v(bbqp)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Vds - Vdsat of each I mixer device at the LO crossing and peak nearest the largest baseband swing."""
+"""Vds - Vdsat of each Q mixer device at the LO crossing and peak nearest the largest baseband swing."""
 
 import os
 import sys
@@ -33,16 +33,16 @@ def main():
     if len(time) < 3 * period:
         raise measure.MeasureError(f"the record holds {len(time)} points, under three LO periods")
 
-    # lowest output of the I pair, over one LO period at a time
+    # lowest output of the Q pair, over one LO period at a time
     kernel = np.ones(period) / period
-    drop_p = np.convolve(vectors["drop_ip"], kernel, mode="valid")
-    drop_n = np.convolve(vectors["drop_in"], kernel, mode="valid")
+    drop_p = np.convolve(vectors["drop_qp"], kernel, mode="valid")
+    drop_n = np.convolve(vectors["drop_qn"], kernel, mode="valid")
     lowest = int(np.argmax(np.maximum(drop_p, drop_n)))
     if lowest in (0, len(drop_p) - 1):
         raise measure.MeasureError("the largest swing lies at an end of the record, so the tones are mistimed")
     swing_v = drop_n[lowest] - drop_p[lowest]
     if abs(swing_v) < LEAST_SWING:
-        raise measure.MeasureError(f"the I output peaks at {1e3 * swing_v:.1f} mV, so the tones do not reach it")
+        raise measure.MeasureError(f"the Q output peaks at {1e3 * swing_v:.1f} mV, so the tones do not reach it")
 
     # the LO period centred on that point
     cycle = slice(lowest, lowest + period)
@@ -56,7 +56,7 @@ def main():
         print(f"{name}_crossing_margin_v = {vectors[name][crossing]:.3f}")
         print(f"{name}_peak_margin_v = {vectors[name][peak]:.3f}")
     print(f"lo_gate_swing_v = {vectors['gate_difference'][peak]:.3f}")
-    print(f"bb_i_swing_mv = {1e3 * swing_v:.1f}")
+    print(f"bb_q_swing_mv = {1e3 * swing_v:.1f}")
     print(f"swing_time_ns = {1e9 * time[crossing]:.2f}")
     for side in ("i", "q"):
         drop = (vectors[f"drop_{side}p"] + vectors[f"drop_{side}n"]) / 2

@@ -15,10 +15,10 @@ LO = 940e6
 TONE_LOW = 970e6
 TONE_HIGH = 980e6
 WINDOW = 100e-9
-WINDOW_START = 200e-9
+WINDOW_START = 300e-9
 SETTLE_SHIFT = 20e-9
 STOP = WINDOW_START + SETTLE_SHIFT + WINDOW
-RECORD_START = 190e-9
+RECORD_START = 290e-9
 STEP = 10e-12
 TRIM_STEP = 16
 # a product this far above the floor reads within 0.9 dB of its own level

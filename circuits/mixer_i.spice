@@ -5,11 +5,5 @@ xcore VDD VSS drain_p drain_n gate_p gate_n BBP BBN IB_CORE IB_DAC T6 T5 T4 T3 T
 xload VDD BBP BBN mixer_load
 xlo VDD VSS LOP LON gate_p gate_n IB_LO lo_bias
 
-* core wire estimates, here and not in the shared core netlist
-Cwire_drain_p drain_p VSS 20f
-Cwire_drain_n drain_n VSS 20f
-Cwire_gate_p gate_p VSS 15f
-Cwire_gate_n gate_n VSS 15f
-Cwire_bbp BBP VSS 25f
-Cwire_bbn BBN VSS 25f
+* The core's wiring comes from its extraction, so no estimates sit here.
 .ends mixer_i

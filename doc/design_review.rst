@@ -5,7 +5,10 @@ The architecture (Architecture of the receive front-end) was reviewed before des
 the requirements alone, by working concrete cases through it. Each finding below keeps its failing
 case, its severity, the fix taken into the design and the run or test that covers it. Findings R1 to
 R10 come from the first review and C1 to C3 from a second reading of the architecture and the
-requirements. A row says "open" where its run does not exist yet.
+requirements. L1 to L8 come from a review of the first landing, in which the whole path was run at
+every corner and on further mismatch samples. F1 to F5 come from the review of the revised bias and
+trim plan that answered L1 to L4 (held-drop reference, long degenerated boost sources, larger tail
+mirror), before it was built. A row says "open" where its run does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +137,104 @@ requirements. A row says "open" where its run does not exist yet.
      - moderate
      - The estimates sit in the mixer parents around each core, not in the shared netlist.
      - The netlists themselves; the drawn I core drops only its own parent's estimates.
+   * - L1
+     - One code moved the I mixer's IM2 by -90 to -104 dBV at ff_hot, 20 dB or more above tt and
+       ss_cold, so a null half a code from an integer left about +34 dBm there.
+     - serious
+     - The mixer stack runs on the held-drop current, so the switches keep their operating point
+       over the corners, and the DAC has 7 bits of 1 uA units. The slope read through codes 0 and
+       +16 lies between -116.7 and -122.1 dBV per code at every corner on both fixed-seed samples.
+     - Own rows iip2_i_worstcode and iip2_q_worstcode (the real-trim residual with half a code
+       step, at least +40 dBm) at every corner and sample, and ``make spread`` (eight samples a
+       corner, outside CI).
+   * - L2
+     - The beta multiplier moved every current 2.4:1 over the corners, so every I·R drop went as
+       1/(mu R): gain 0.6 dB short at ss_cold, load drop 0.53 V and the on switch near triode at
+       ff_hot.
+     - serious
+     - A held-drop branch copies V(NN), the Vgs of the reference diode at the constant-gm current
+       (0.77 to 0.80 V over the corners), across a res_high_po, and feeds the transconductor tails,
+       the LO bias replicas, the boost sources and the DAC units. The LNA and the balun keep the
+       constant-gm current, because their gain is a gm·R product.
+     - spec:function and spec:cg at every corner, the headroom rows, and the oplist bench, which
+       prints the reference current and the load drop of each mixer at every corner.
+   * - L3
+     - The switch current per side was the tail less the boost, about 0.27 mA, so the 5/0.5 tail
+       diode and the short boost sources moved it by 2.6 to 3.8 times their own error, and the
+       outputs sat 38 to 77 mV low on both samples.
+     - serious
+     - Tail mirror 35/1 at 100 uA into 350/1 tails, boost diode 40/1 over 3.5 kohm (0.175 V) with
+       each source made of 14 copies of diode and resistor. The headroom rows run on two mismatch
+       samples with the two tones on.
+     - Rows headroom_gm, headroom_switch and headroom_tail with samples = 2 at every corner, the
+       same rows at ff_hot and 1.71 V, and the two-tone bench at fast, 85 C and 1.71 V in the
+       crossings run.
+   * - L4
+     - At ss_cold 31 codes reached only 18 to 27 uV of IM2, so parts with a code-0 IIP2 under about
+       +27 dBm could not be nulled.
+     - serious
+     - 7-bit DAC (codes -64 to +63). The nulls of the fixed-seed samples lie between -3 and +23
+       codes at every corner.
+     - Own rows null_margin_i and null_margin_q (at least 8 codes from either end) at every corner
+       and sample, and ``make spread``.
+   * - L5
+     - On a further sample at ff_hot the Q IM2 at code 0 moved 1.12 dB in 20 ns, so a slow node was
+       still moving at 200 ns.
+     - moderate
+     - The boost gate and the DAC unit gate are slow nodes (about 80 ns each, their diode
+       resistance against about 10 pF of gates and decoupling). The two-tone window now opens at
+       300 ns. The check itself is unchanged.
+     - The two-tone bench's settling check on every point, and ``make spread``.
+   * - L6
+     - The trim puts a DC offset on the baseband, about 0.17 V differential at full code with the
+       first DAC.
+     - moderate
+     - None needed for the rows. The offset is printed.
+     - bb_offset_i_mv and bb_offset_q_mv at the picked codes in the two-tone bench,
+       dac_i_offset_full_mv and dac_q_offset_full_mv in the dac bench.
+   * - L7
+     - A slope taken at tt alone would put an ff_hot null 14 to 19 codes away.
+     - serious
+     - The model, when built, takes its slope from the code +16 run of the same corner and sample.
+     - Open: the model and the search are not built yet (pending rows model, search,
+       spec:model_gain).
+   * - L8
+     - ``make sim`` and ``make test`` needed numpy and pytest that only CI installed.
+     - minor
+     - The Makefile builds its own environment in build/venv and puts it first on the path.
+     - ``.ci/run`` on a clean clone with an empty HOME, which only installs system packages and
+       calls ``make test``.
+   * - F1
+     - In a stand-in mixer with the kit's mismatch, 2 of 7 seeds put the null beyond +31 codes, and
+       one of them reached only +32.1 dBm at the end of the range.
+     - serious
+     - 7 bits of 1 uA units, range -64 to +63.
+     - null_margin_i and null_margin_q, and ``make spread``.
+   * - F2
+     - The plan gave the transconductor drain near 0.58 V, which with the 0.33 V tail node would
+       leave the input device 0.19 V over Vdsat at tt and 0.14 V at ff_hot and 1.71 V, not the 0.45
+       V printed.
+     - moderate
+     - The plan's figure of the drain voltage was wrong, not the bench. The switch threshold at the
+       crossing is lower than the stand-in assumed, and the drain sits near 0.9 V. The printed
+       margins are Vds less Vdsat of the devices themselves.
+     - headroom_gm at every corner and at ff_hot with 1.71 V, on two samples with the tones on.
+   * - F3
+     - The 10 MHz floor depends on settling time, and added two-tone runs would push CI past its
+       aim.
+     - moderate
+     - No new two-tone transient was added. The window opens at 300 ns, and the CPU time of each
+       bench is recorded in the README.
+     - iip2_floor at every corner and sample, and the CI wall time in the README.
+   * - F4
+     - The wide-swing diode of the held-drop branch is a loop. With 1 pF between its drain and gate
+       it kept 48 degrees at ff_hot with nine outputs, and 13 degrees without the capacitor.
+     - minor
+     - 2 pF, and a loop-gain bench opened at the diode's gate.
+     - Own row held_loop_margin (at least 45 degrees) at every corner.
+   * - F5
+     - At ss_cold and 1.71 V the boost gate sits at 0.19 V, where the 40/1 sink gives 48.1 uA
+       against 49.8 uA, so the switch current rises by about 8%.
+     - minor
+     - Kept, because the stack keeps its margins there. Written down in the design failures.
+     - The headroom rows at ss_cold (1.71 V).

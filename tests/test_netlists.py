@@ -15,10 +15,14 @@ def test_shared_core_has_no_wire_estimates():
     assert capacitors == []
 
 
-def test_each_mixer_parent_carries_core_wire_estimates():
-    for name in ("mixer_i.spice", "mixer_q.spice"):
-        nodes = {fields[1] for fields in elements(name) if fields[0].startswith("Cwire_")}
-        assert {"drain_p", "drain_n", "gate_p", "gate_n", "BBP", "BBN"} <= nodes
+def test_schematic_q_mixer_carries_core_wire_estimates():
+    nodes = {fields[1] for fields in elements("mixer_q.spice") if fields[0].startswith("Cwire_")}
+    assert {"drain_p", "drain_n", "gate_p", "gate_n", "BBP", "BBN"} <= nodes
+
+
+def test_drawn_i_mixer_carries_no_core_wire_estimates():
+    # its extraction holds the wiring, so an estimate here would count it twice
+    assert [fields[0] for fields in elements("mixer_i.spice") if fields[0][0] in "cC"] == []
 
 
 def test_no_multiplier_on_project_subcircuits():

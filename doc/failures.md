@@ -5,9 +5,18 @@ cause and the fix. Entries that are still open say so.
 
 ## Reference
 
-**Mirror output current drifts with the pin voltage.** The sunk outputs IB_CI and IB_CQ move by
-about 3% over their 0.6 to 1.3 V pin range and the supply range, because the NMOS mirror has
-L = 2 um. Open: a longer channel would tighten it, and the corner work decides whether it matters.
+**Sink current falls at the lowest boost gate voltage.** The boost diode's gate sits near 0.19 V at
+ss_cold and 1.71 V, where the 40/1 sink still has 0.08 V over Vdsat but gives 48.1 uA against
+49.8 uA at tt. Times 14 that is 24 uA less boost on each side, so the switch current rises by
+about 8% there. Kept: the headroom rows hold at ss_cold and the load drop stays under 0.4 V.
+
+**Held-drop current cannot come out of a plain PMOS diode.** The output device of the held-drop
+branch has its source at V(NN), about 0.77 V, so its drain must stay above about 0.87 V. A PMOS
+diode sits at 0.41 to 0.81 V at 1.71 V for any length we tried (Vsg 0.90 V at L = 0.15 um and
+1.22 V at L = 1 um, both at ss_cold), and a follower loop of the Vgs/R kind needs 1.6 V at its
+gate. The diode gate is now taken one NMOS Vgs below the drain, and a 2 pF MIM from drain to gate
+closes the diode at high frequency. With 1 pF the loop kept 48 degrees at fast and hot with nine
+outputs, and 13 degrees without the capacitor. The row held_loop_margin holds it at every corner.
 
 ## LNA
 
@@ -85,25 +94,43 @@ to baseband, and the whole path 24.8 dB at tt. The transconductor's degeneration
 250 ohm and the boost from 0.6 to 0.69 mA, for 8.1 dB in the mixer and 26.6 dB on the whole path.
 The mixer's IIP3 fell to about 0.63 V at the gates as a result.
 
-## Corners (first runs, open)
+## Corners
 
-**Conversion gain under 25 dB at ss_cold.** The reference current falls to 33 uA at ss_cold, and
-the whole path gives 24.9 dB in the function bench and 24.4 dB in the two-tone bench there, against
-26.6 and 26.3 dB at tt. Open for the corner work.
+**Conversion gain under 25 dB at ss_cold.** The reference current fell to 33 uA at ss_cold, and
+the whole path gave 24.9 dB in the function bench and 24.4 dB in the two-tone bench there, against
+26.6 and 26.3 dB at tt.
 
 Attempt 1: the LNA's damping resistor lengthened from 12/1 to 12/1.4 (62 to 87 ohm), for about
-1 dB more LNA gain. With `signoff sim` on the schematic, the function bench gave 25.95 dB at ss_cold
-and the two-tone bench 25.38 to 25.39 dB there (samples 1 and 2), 27.38 to 27.41 dB at tt. But the
-two-tone bench at ff_hot then put the I mixer of sample 2 at +39.4 dBm after trim (from +40.7 dBm),
-because the mixer input rises with the gain while one code there moves IIP2 by several dB (see the
-next note). Not taken: it moves the miss from one row to another. The cause at ss_cold is the
-reference current, which falls to 33 uA there, and the fix belongs with it.
+1 dB more LNA gain. The function bench gave 25.95 dB at ss_cold, but the two-tone bench at ff_hot
+then put the I mixer of sample 2 at +39.4 dBm after trim. Not taken.
 
-**Trim slope 25 dB steeper at ff_hot.** The IM2 phasor moves by about -92 dBV per code on I at
-ff_hot against -118 dBV at tt, and the code-0 IIP2 of I is near +30 dBm on both samples. The load
-drops 0.53 V there and the on switch keeps only 0.10 V over Vdsat at the LO peak, so the DAC units
-and switches see much less drain voltage. One code then moves IIP2 by much more, and sample 2 lands
-at +40.7 dBm after trim. Open for the corner work.
+Attempt 2, taken: the mixer stack moved to the held-drop current, whose I·R stays within -4% and
++10% of tt over the corners and supplies, and the transconductor's degeneration went from 250 to
+190 ohm. The load drop is then 0.36 to 0.38 V at every corner (it was 0.39 V at tt and 0.53 V at
+ff_hot), and the function bench gives 26.9, 26.6 and 26.2 dB at tt, ss_cold and ff_hot. With
+250 ohm alone the held bias gave 25.7 dB at ss_cold and 25.4 dB at ff_hot, because the held tail
+current leaves 1/gm of the input pair larger when hot.
+
+**Trim slope 25 dB steeper at ff_hot.** With the constant-gm bias one code moved the I mixer's IM2
+by about -92 dBV at ff_hot against -118 dBV at tt, because the load dropped 0.53 V there and the
+switches sat near triode. With the held-drop bias and the 2 uA unit the slope read -105 to -106
+dBV at tt, -109 to -112 dBV at ss_cold and -102 to -108 dBV at ff_hot on the two fixed-seed
+samples, so the corners now lie within about 6 dB of each other.
+
+**IM2 not linear in code with 2 uA units.** Halving the unit to 1 uA moved the slope read through
+codes 0 and +16 from about -106 to -122 dBV at tt, 16 dB for a 6 dB change in current, so the IM2
+phasor had a large part that grows with the square of the code (the baseband offset reaches
+117 mV at full code with 2 uA units). A trim that assumes a linear phasor, as the model and the
+search do, needs the step where the linear part dominates. With 1 uA units the nulls of the two
+samples lay at up to 33 codes, past the end of a 6-bit range, so the DAC now has 7 bits of 1 uA
+units (range -64 to +63).
+
+**Untrimmed IIP2 lower on the fixed-seed samples.** After the bias change the code-0 IIP2 at tt
+read +28.8 to +35 dBm on samples 1 and 2, against +38.4 to +53.4 dBm before. Two variants at tt did
+not bring it back: the degeneration at 250 ohm again (+30.3 to +37.1 dBm) and the old short boost
+sources (+31.9 to +46.1 dBm). The mismatch draws follow the order of the devices in the netlist,
+which the new bias and boost devices changed, so the fixed seeds now draw other parts. The
+spread over eight samples (`make spread`) gives the distribution.
 
 ## Integration
 
