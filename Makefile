@@ -1,12 +1,11 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-SPREAD_CORNERS := tt ss_cold ff_hot
 
 # The bench scripts are started by signoff as python3, so the environment goes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff sim matched spread $(addprefix spread-,$(SPREAD_CORNERS)) dac oplist blocks clean
+.PHONY: test unit signoff sim matched spread crossings dac oplist blocks clean
 
 test: unit signoff
 
@@ -24,16 +23,21 @@ signoff: $(VENV)/ready layout
 sim: $(VENV)/ready
 	signoff sim signoff/rxfe.toml twotone --corner tt
 
-matched: $(VENV)/ready
-	signoff sim signoff/rxfe.toml twotone --corner tt --samples 0
+# Mismatch off, with the drawn I core extracted and then as its schematic
+matched: $(VENV)/ready layout
+	signoff sim signoff/rxfe.toml twotone --corner tt --samples 0 --out build/matched/extracted
+	signoff sim signoff/rxfe.toml twotone --corner tt --samples 0 --schematic --out build/matched/schematic
 
-# Samples 1 to 8 at each corner, outside CI. Each corner runs one sample at a time (its two
-# transients side by side) into its own folder, and the corners follow one another unless make
-# is given -j.
-spread: $(addprefix spread-,$(SPREAD_CORNERS))
+# Samples 1 to 8 at each corner, outside CI. Each point runs two transients side by side, so
+# SPREAD_JOBS points take twice as many cores.
+SPREAD_JOBS ?= 4
+spread: $(VENV)/ready layout
+	signoff sim signoff/rxfe.toml twotone --corner tt,ss_cold,ff_hot --samples 8 -j $(SPREAD_JOBS) --out build/spread
 
-$(addprefix spread-,$(SPREAD_CORNERS)): spread-%: $(VENV)/ready
-	signoff sim signoff/rxfe.toml twotone --corner $* --samples 8 -j 1 --out build/spread/$*
+# Block benches at the crossings of the supply, temperature and process ranges, outside CI
+crossings: $(VENV)/ready layout
+	signoff sim benches/crossings/rxfe.toml bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb --corner ss_cold,ss_cold_lowrc,ff_hot_low,ff_hot_highrc -j 4 --out build/crossings/blocks
+	signoff sim benches/crossings/rxfe.toml twotone --corner ff_hot_low -j 1 --out build/crossings/twotone
 
 dac: $(VENV)/ready
 	signoff sim signoff/rxfe.toml dac --corner tt
@@ -44,13 +48,15 @@ oplist: $(VENV)/ready
 blocks: $(VENV)/ready
 	@set -e; for bench in bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb; do signoff sim signoff/rxfe.toml $$bench --corner tt; done
 
-# Drawn I mixer core: build/layout/mixer_core_i.gds from the Magic script
+# Drawn I mixer core from its Magic script
 .PHONY: layout
-layout:
+layout: build/layout/mixer_core_i.gds
+
+build/layout/mixer_core_i.gds: layout/mixer_core_i.tcl
 	mkdir -p build/layout
-	rm -f build/layout/mixer_core_i.gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core_i.tcl </dev/null >build/layout/magic.log 2>&1
-	test -s build/layout/mixer_core_i.gds || (tail -20 build/layout/magic.log; exit 1)
+	test -s $@ || (tail -20 build/layout/magic.log; exit 1)
 
 clean:
 	rm -rf build

@@ -5,17 +5,23 @@ mixer_core_dac: DC sweep of the I core's trim DAC over all 128 codes, core alone
 
 vdd vdd 0 {vdd}
 
-* bias sinks as the held-drop block gives them, each with a mirror's output resistance
-.param ibd_sink=5u
-iib ib 0 50u
+* held-drop reference: V(NN) over the same res_high_po as in held_drop, so the sinks below scale
+* with the corner's resistors as they do in the front-end
+vheld held 0 0.77
+xrheld held heldsense 0 sky130_fd_pr__res_high_po w=1 l=44
+vheldsense heldsense 0 0
+
+* bias sinks in the held-drop block's ratios at tt, each with a mirror's output resistance
+fib ib 0 vheldsense 1.044
 rib ib 0 1meg
-iibd ibd 0 {ibd_sink}
+.param ibd_ratio=0.104
+fibd ibd 0 vheldsense {ibd_ratio}
 ribd ibd 0 1meg
 
-* transconductor drains
-idp dp 0 1m
+* transconductor drains: the two tails of 1.09 mA at tt
+fdp dp 0 vheldsense 20.9
 rdp dp 0 1meg
-idn dn 0 1m
+fdn dn 0 vheldsense 20.9
 rdn dn 0 1meg
 
 * switch gates at their bias through the LO coupling resistors
@@ -55,7 +61,7 @@ save v(code) v(bbp) v(bbn) i(vmp) i(vmn)
 dc vcode -64 63 1
 let loads_on = i(vmp) + i(vmn)
 let difference = i(vmn) - i(vmp)
-alter iibd dc = 0
+alter fibd gain = 0
 dc vcode -64 63 1
 let loads_off = i(vmp) + i(vmn)
 let dac = loads_off - dc1.loads_on
