@@ -132,6 +132,15 @@ sources (+31.9 to +46.1 dBm). The mismatch draws follow the order of the devices
 which the new bias and boost devices changed, so the fixed seeds now draw other parts. The
 spread over eight samples (`make spread`) gives the distribution.
 
+**Settling check failed on the fixed seeds.** With the 7-bit DAC the two-tone bench stopped on four
+of six points because an IM2 bin moved by 1.19 to 2.08 dB in 20 ns (Q at code 0 on ss_cold and tt
+sample 1, I at code +16 on tt and ss_cold sample 2). The boost gate and the DAC unit gate each take
+about 80 ns to settle after the LO starts: the boost diode sees 3.5 kohm of degeneration and about
+14 pF of gates and decoupling, and the five-unit DAC diode at 5 uA sees about 11 pF. The window now
+opens at 300 ns instead of 200 ns, and the largest move on the six points is then 0.93 dB (I at
+code +16, ss_cold sample 2), close to the 1 dB of the check. Open: a stiffer unit diode (more
+units in parallel, at the same current density) would give more margin.
+
 ## Integration
 
 **Code-dependent drift in the two-tone window.** The circuit starts from the operating point with
@@ -148,6 +157,22 @@ decoupled), and the two-tone window opens at 200 ns instead of 50 ns. The floor 
 **A parameter inside the shared core broke the two-core netlist.** The shared body was defined under
 both core cells, and ngspice kept one definition while the `.param` line inside it lost its values
 ("Mismatch: 2 formal but 0 actual params"). The shared body now carries plain numbers.
+
+## Drawn I core
+
+**DAC total off by 1.5% at ff_hot in the core's own bench.** The first core bench fed the core with
+fixed currents (50 uA, 5 uA and 1 mA sinks), so at ff_hot, where res_high_po is low, the outputs
+sat at 1.61 V and the units kept only 0.27 V across them against 0.145 V of Vdsat. The bench now
+scales its sinks with a res_high_po reference, in the held-drop block's ratios, as the front-end
+does, and the spread is 0.52 to 0.79% over the corners on the extracted core.
+
+**Two-tone points timed out in CI.** With the extracted I core every two-tone transient took about
+11 CPU minutes against about 5.4 on the schematic, because the extraction holds 557 transistors
+against 208 in the core's schematic (each finger and each twin unit is a device of its own), and the
+window had moved to 300 ns. Six points side by side on 8 cores then ran past the 30-minute limit of
+a bench run. The two-tone bench may now run 75 minutes. Open: drawing the twin units and the
+multi-finger devices so that they extract as fewer devices would bring the CI time back toward its
+aim.
 
 ## Benches
 
