@@ -3,11 +3,12 @@
 A 925 to 960 MHz direct-conversion receive front-end for SKY130 at 1.8 V, built as a hard macro for a
 cellular-band radio. A single-ended 50 ohm input goes through an inductively degenerated cascode LNA
 and an active balun into I and Q double-balanced Gilbert mixers, each loaded by 10 kohm in parallel
-with 1 pF. A beta-multiplier reference biases every block.
+with 1 pF. A beta-multiplier reference biases the LNA and the balun, and a held-drop branch
+derived from it biases every resistor-loaded part of the mixers.
 
 The headline figure is an IIP2 of at least +40 dBm after trim. Each mixer takes most of its
 transconductor current from two degenerated PMOS boost sources, so the res_high_po loads carry only
-part of it and keep both gain and headroom at 1.8 V. A signed, binary-weighted PMOS steering DAC in
+part of it and keep both gain and headroom at 1.8 V. A signed, binary-weighted 7-bit PMOS steering DAC in
 each core moves a fixed share of current between the two baseband outputs, and the code that cancels
 the IM2 left by mismatch is set on the trim pins.
 
@@ -15,50 +16,82 @@ the IM2 left by mismatch is set on the trim pins.
              Lg    LNA (cascode, damped LC)   balun (CS + CD + dummy)
 RFIN --MIM--coil--[M1 + Ls]--[M2]--Ld||C||R --C--[CS]--C--+--> mixer I: gm -> core_i -> load --> BBIP BBIN
                                                  [CD]--C--+--> mixer Q: gm -> core_q -> load --> BBQP BBQN
-LOIP LOIN --> lo_bias (I)     LOQP LOQN --> lo_bias (Q)     TRIMI[5:0] --> core_i    TRIMQ[5:0] --> core_q
-bias: beta multiplier with start-up, one 50 uA mirror output into every block
+LOIP LOIN --> lo_bias (I)     LOQP LOQN --> lo_bias (Q)     TRIMI[6:0] --> core_i    TRIMQ[6:0] --> core_q
+bias: beta multiplier with start-up (LNA, balun), held-drop branch V(NN)/R (mixers)
 ```
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/rxfe.toml` in CI on a clean clone, on the
-schematic netlists with their estimated wire loads (nothing is drawn yet). Corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). The
-two-tone rows run on the fixed-seed mismatch samples 1 and 2, and the reference start-up rows on
-samples 1 to 10. A range gives the lower and the higher of the samples. The limits are the
-specification's, rows marked "own" are the project's, and a row marked pending is listed in
-`signoff/pending`.
+Every figure in the first table comes from one `.ci/run` on a clean clone of commit 24a0c63, which ran `signoff run` on both configurations. Every
+row of the front-end simulates the I core as Magic's C-only extraction of the drawn layout and the Q
+core as its schematic with wire estimates taken from that extraction (signoff labels these rows
+"schematic", because the configuration is of kind models). Corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). A range gives the
+lower and the higher of the samples. The limits are the specification's, rows marked "own" are the
+project's, and every row that is not met is listed in `signoff/pending`.
 
-| Figure | Bench | Limit | tt | ss_cold | ff_hot | Status |
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| Conversion gain, lower of I and Q, code 0 | function, nominal | at least 25 dB | 26.6 dB | 24.9 dB | 26.1 dB | met at tt, pending at ss_cold |
-| Supply power, LO excluded | function, nominal | at most 34 mW at tt | 23.4 mW | 13.8 mW | 40.5 mW | met |
-| I/Q phase | function, nominal | | -90.0 deg | -90.0 deg | -90.0 deg | |
-| Conversion gain at the picked codes | twotone, samples 1 and 2 | at least 25 dB | 26.29 to 26.33 dB | 24.37 to 24.38 dB | 25.75 to 25.81 dB | pending at ss_cold |
-| IIP3, lower side of I and Q | twotone, samples 1 and 2 | at least -20 dBm | -13.5 to -12.9 dBm | -15.2 to -14.3 dBm | -12.5 to -12.3 dBm | met |
-| IIP2 of I at code 0 | twotone, samples 1 and 2 | printed | +38.4 to +41.7 dBm | +34.5 to +40.8 dBm | +28.2 to +31.1 dBm | printed |
-| IIP2 of Q at code 0 | twotone, samples 1 and 2 | printed | +42.8 to +53.4 dBm | +37.9 to +56.4 dBm | +47.6 to +47.9 dBm | printed |
-| IIP2 of I after trim | twotone, samples 1 and 2 | at least +40 dBm | +63.8 to +64.7 dBm | +44.9 to +50.1 dBm | +40.7 to +62.0 dBm | met |
-| IIP2 of Q after trim | twotone, samples 1 and 2 | at least +40 dBm | +51.1 to +55.2 dBm | +46.6 to +54.0 dBm | +47.9 to +48.0 dBm | met |
-| IIP2 of I that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) | +63.0 to +66.9 dBm | +44.3 to +50.5 dBm | +63.9 to +78.0 dBm | met |
-| IIP2 of Q that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) | +55.7 to +57.2 dBm | +47.8 to +56.6 dBm | +63.9 to +74.2 dBm | met |
-| Floor below the +40 dBm IM2 level | twotone, samples 1 and 2 | at least 15 dB | 41.5 to 42.5 dB | 23.3 to 25.1 dB | 45.7 to 45.9 dB | met |
-| Model gain against the transistors | twotone | at most 1 dB | | | | pending, no model yet |
-| Noise figure of LNA and balun at 940 MHz, from .noise | ac, nominal | at most 5 dB (stretch 4) | 2.52 dB | 2.55 dB | 2.52 dB | met |
-| Worst S11, 925 to 960 MHz | ac, nominal | at most -10 dB | -27.1 dB | -19.3 dB | -17.8 dB | met |
-| Reference settled within 1%, from ramp start | iref, nominal | at most 20 us | 9.53 us | 9.60 us | 9.51 us | met |
-| Reference settled within 1%, over mismatch | iref, samples 1 to 10 | at most 20 us | 9.52 to 9.54 us | 9.58 to 9.60 us | 9.51 to 9.53 us | met |
-| Reference current spread, sigma over mean | iref, samples 1 to 10 | printed | 2.3% | 2.5% | 2.4% | printed |
-| Transconductor Vds over Vdsat, LO crossing and peak | oplist, nominal | at least 0.1 V (own) | 0.43 V | 0.41 V | 0.44 V | met |
-| Switch Vds over Vdsat, LO crossing and peak | oplist, nominal | at least 0 V (own) | 0.37 V | 0.58 V | 0.10 V | met |
-| Tail Vds over Vdsat, LO crossing and peak | oplist, nominal | at least 0 V (own) | 0.16 V | 0.12 V | 0.18 V | met |
-| Transconductor, switch and tail Vds over Vdsat, fast, 85 C, 1.71 V | oplist, nominal, ff_hot at 1.71 V | at least 0.1, 0 and 0 V (own) | | | 0.48, 0.043 and 0.085 V | met |
-| DAC total current spread over 64 codes | dac, nominal | at most 1% (own) | 0.34% | 0.47% | 0.26% | met |
-| DAC difference from its end-point line | dac, nominal | at most 0.5 steps (own) | 0.007 | 0.013 | 0.004 | met |
+| Conversion gain, lower of I and Q, code 0 | function, nominal | at least 25 dB | 26.2 dB | 25.6 dB | 25.3 dB | schematic |
+| Supply power, LO excluded | function, nominal | at most 34 mW at tt | 24.3 mW |  |  | schematic |
+| Conversion gain at the picked codes | twotone, samples 1 and 2 | at least 25 dB |  |  |  |  |
+| IIP3, lower side of I and Q | twotone, samples 1 and 2 | at least -20 dBm |  |  |  |  |
+| IIP2 of I at code 0 | twotone, samples 1 and 2 | printed |  |  |  |  |
+| IIP2 of Q at code 0 | twotone, samples 1 and 2 | printed |  |  |  |  |
+| IIP2 of I after trim | twotone, samples 1 and 2 | at least +40 dBm |  |  |  |  |
+| IIP2 of Q after trim | twotone, samples 1 and 2 | at least +40 dBm |  |  |  |  |
+| IIP2 of I that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) |  |  |  |  |
+| IIP2 of Q that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) |  |  |  |  |
+| IIP2 of I with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) |  |  |  |  |
+| IIP2 of Q with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) |  |  |  |  |
+| Null of I from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) |  |  |  |  |
+| Null of Q from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) |  |  |  |  |
+| Floor below the +40 dBm IM2 level | twotone, samples 1 and 2 | at least 15 dB |  |  |  |  |
+| Noise figure of LNA and balun at 940 MHz, from .noise | ac, nominal | at most 5 dB (stretch 4) | 2.52 dB | 2.55 dB | 2.52 dB | schematic |
+| Worst S11, 925 to 960 MHz | ac, nominal | at most -10 dB | -27.1 dB | -19.3 dB | -17.8 dB | schematic |
+| Reference settled within 1%, from ramp start | iref, nominal | at most 20 us | 9.47 us | 9.51 us | 9.48 us | schematic |
+| Reference settled within 1%, over mismatch | iref, samples 1 to 10 | at most 20 us | 9.47 to 9.49 us | 9.49 to 9.52 us | 9.47 to 9.50 us | schematic |
+| Held-drop diode loop, phase margin | held_loop, nominal | at least 45 deg (own) | 87.5 deg | 87.4 deg | 88.1 deg | schematic |
+| Transconductor Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0.1 V (own) | 0.417 to 0.428 V | 0.439 to 0.442 V | 0.416 to 0.419 V | schematic |
+| Switch Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.283 to 0.304 V | 0.250 to 0.261 V | 0.275 to 0.295 V | schematic |
+| Tail Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.210 to 0.213 V | 0.197 to 0.199 V | 0.211 to 0.214 V | schematic |
+| DAC total current spread over 128 codes | dac, samples 1 to 10 | at most 1% (own) | 0.38 to 0.58 % | 0.27 to 0.40 % | 0.50 to 0.77 % | schematic |
+| DAC difference from its end-point line, I | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.17 to 0.32 | 0.21 to 0.42 | 0.15 to 0.26 | schematic |
+| DAC difference from its end-point line, Q | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.11 to 0.48 | 0.14 to 0.59 | 0.10 to 0.41 | schematic |
 
-The noise figure is an estimate from `.noise` on the LNA and balun, loaded by both mixer
-transconductors with the LO held at its mean, because ngspice has no periodic noise analysis. The
-trim logic, its flow, the model and the 50-seed spread are not built yet, and their rows are pending.
+The headroom rows at ff_hot with the supply at 1.71 V gave 0.442 to 0.444 V (transconductor),
+0.153 to 0.174 V (switch) and 0.138 to 0.141 V (tail). The reference current spread over ten
+samples is 2.3 to 2.5% (sigma over mean). The noise figure is an estimate from `.noise` on the LNA
+and balun, loaded by both mixer transconductors with the LO held at its mean, because ngspice has
+no periodic noise analysis. The DAC row of the Q side misses on one sample of thirty (0.589 steps
+at ss_cold sample 8).
+
+The two-tone bench did not finish in that run. With the extracted I core, four of its six points
+stopped on the bench's own settling check: at tt and ss_cold the IM2 bin of I moved 1.32 to
+1.78 dB in 20 ns on sample 2, and on sample 1 no IM2 product of I stood 20 dB clear of the floor to
+check settling at all. Every two-tone row is therefore open in `signoff/pending`. The same bench
+on the schematic I core (`signoff sim signoff/rxfe.toml twotone --samples 2`, run before the
+layout key was set and before the Q core took its new wire estimates) passed its checks on all six
+points and gave:
+
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|
+| Conversion gain at the picked codes | twotone, samples 1 and 2 | at least 25 dB | 27.01 to 27.04 dB | 26.44 to 26.49 dB | 26.12 to 26.18 dB | schematic I core |
+| IIP3, lower side of I and Q | twotone, samples 1 and 2 | at least -20 dBm | -15.6 to -15.0 dBm | -14.6 to -13.9 dBm | -14.3 to -13.7 dBm | schematic I core |
+| IIP2 of I at code 0 | twotone, samples 1 and 2 | printed | +30.1 to +34.2 dBm | +31.1 to +35.4 dBm | +32.2 to +36.4 dBm | schematic I core |
+| IIP2 of Q at code 0 | twotone, samples 1 and 2 | printed | +34.3 to +41.4 dBm | +37.1 to +42.7 dBm | +37.6 to +45.2 dBm | schematic I core |
+| IIP2 of I after trim | twotone, samples 1 and 2 | at least +40 dBm | +47.9 to +53.3 dBm | +47.3 to +54.1 dBm | +51.7 to +56.6 dBm | schematic I core |
+| IIP2 of Q after trim | twotone, samples 1 and 2 | at least +40 dBm | +52.8 to +55.3 dBm | +51.9 to +60.0 dBm | +58.6 to +61.4 dBm | schematic I core |
+| IIP2 of I that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) | +52.6 to +55.5 dBm | +64.5 to +64.9 dBm | +51.6 to +57.6 dBm | schematic I core |
+| IIP2 of Q that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) | +54.3 to +56.2 dBm | +52.5 to +57.9 dBm | +60.1 to +61.1 dBm | schematic I core |
+| IIP2 of I with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) | +52.2 to +54.7 dBm | +60.7 to +61.0 dBm | +51.4 to +56.4 dBm | schematic I core |
+| IIP2 of Q with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) | +53.2 to +55.3 dBm | +52.1 to +56.5 dBm | +56.8 to +59.6 dBm | schematic I core |
+| Null of I from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) | 41.0 to 50.2 codes | 43.1 to 50.7 codes | 42.8 to 53.0 codes | schematic I core |
+| Null of Q from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) | 50.4 to 60.0 codes | 53.9 to 59.5 codes | 51.5 to 61.5 codes | schematic I core |
+| Floor below the +40 dBm IM2 level | twotone, samples 1 and 2 | at least 15 dB | 22.9 to 29.9 dB | 22.3 to 29.1 dB | 29.3 to 39.0 dB | schematic I core |
+
+In that run the slope per code lay between -116.4 and -122.2 dBV at every corner and sample, and
+the baseband offset at the picked codes between -10.3 and +38.4 mV.
 
 ## Ports
 
@@ -68,79 +101,168 @@ trim logic, its flow, the model and the 50-seed spread are not built yet, and th
 | RFIN | input | 50 ohm single-ended RF input, AC-coupled inside by a MIM capacitor that is part of the match |
 | LOIP, LOIN, LOQP, LOQN | input | Quadrature LO square waves, 0 to 1 V through 50 ohm, AC-coupled inside |
 | BBIP, BBIN, BBQP, BBQN | output | I and Q baseband, each pair loaded by 10 kohm in parallel with 1 pF |
-| TRIMI5..TRIMI0, TRIMQ5..TRIMQ0 | input | Static trim codes at CMOS levels, two's complement, -32 to +31 |
+| TRIMI6..TRIMI0, TRIMQ6..TRIMQ0 | input | Static trim codes at CMOS levels, two's complement, -64 to +63 |
+
+## Bias
+
+The beta multiplier sets a constant-gm current of 50 uA at tt, which feeds the LNA and the balun,
+whose gains are gm·R products and hold under it. Every part of the mixers that sits on res_high_po
+(the loads, the LO bias replica, the transconductor's gate-bias replica and tails, the boost sources
+and the DAC units) takes the held-drop current instead. The held-drop branch copies V(NN), the Vgs
+of the reference diode at its constant-gm current, across a res_high_po of the same kind as the
+loads. V(NN) stays within 0.77 to 0.80 V over the corners, because the threshold and the
+constant-gm overdrive move in opposite directions, so every I·R drop of the mixer holds. The
+sourced outputs give 0.79 to 0.92 V across a reference resistor over the corners and supplies,
+where the constant-gm current gave 0.65 to 1.45 times its tt value. The load drop is then 0.36 to
+0.38 V at every corner.
+
+The held-drop output diode has its gate one NMOS Vgs below its drain, because its drain must stay
+above the 0.77 V source of the output device at 1.71 V. That diode is a loop, closed at high
+frequency by 2 pF, and its phase margin is a row of its own.
 
 ## Trim
 
-The DAC of each core has 63 unit PMOS sources in binary groups of 1 to 32 units and one fixed unit
-that always feeds BBN. Bit k of the offset-binary code (the trim code plus 32, so the MSB pin
-inverted) steers its group to BBP when set and to BBN when clear. A code c therefore moves the current
-difference between the outputs by 2c units while the total stays at 64 units.
+The DAC of each core has 127 unit PMOS sources (3.8/2, 1 uA each at tt) in binary groups of 1 to 64
+units and one fixed unit that always feeds BBN. A diode of five units on its own pin (IBD) biases
+them, apart from the boost sources. Bit k of the offset-binary code (the trim code plus 64, so the
+MSB pin inverted) steers its group to BBP when set and to BBN when clear. A code c therefore moves
+the current difference between the outputs by 2c units while the total stays at 128 units. Each
+group has an idle twin node of equal capacitance steered the other way, so the output capacitance
+does not move with code.
 
 The units steer into the baseband outputs rather than into the transconductor drains. With matched
 switches and loads, a skew between the drains maps onto itself under a half-period LO shift with the
-outputs exchanged, so it makes no IM2 of its own and trims only as a product with mismatch. Steering
-into the outputs makes codes c and -c mirror images, so the IM2 phasor is odd in code.
+outputs exchanged, so it makes no IM2 of its own. Steering into the outputs makes codes c and -c
+mirror images, so the IM2 phasor is odd in code.
 
-At tt the DAC moves 3.86 uA of difference per code (1.93 uA units, 124 uA in all), and the sweep
-over all 64 codes keeps the total within 0.34% and the difference within 0.01 of a step of its line
-(`make dac`). On the whole path at tt with no mismatch, code 0 leaves -121 dBV of IM2 at the I
-output (IIP2 +57.7 dBm) and -123.7 dBV at the Q output (+60.4 dBm), and the IM2 phasor moves by
--115.5 dBV per code on I and -114.6 dBV per code on Q. These come from the two-tone bench at tt with mismatch off
-(`make matched`, `signoff sim` with no samples, schematic).
-
-With mismatch (two-tone bench, tt), the slope per code is -117.7 dBV on I for both samples and -115.9
-and -114.3 dBV on Q, against code-0 products of -101.9 to -105.2 dBV on I and -106.5 to -117.1 dBV
-on Q. The untrimmed IIP2 at tt is +41.7 and +38.4 dBm on I and +42.8 and +53.4 dBm on Q for samples
-1 and 2. The picked codes are 4 and 6 on I and -3 and 0 on Q, for +63.8 to +64.7 dBm on I and +51.1
-to +55.2 dBm on Q after trim.
+We went from 6 bits of 2 uA units to 7 bits of 1 uA units because the IM2 moved with the square of
+the code as well as linearly at 2 uA (the slope read through codes 0 and +16 fell by 16 dB when the
+unit was halved), while the linear trim that the model and the search assume needs the linear part
+to dominate. With 1 uA units one code moves the IM2 by -116 to -125 dBV at every corner, so half a code is
+worth +60 dBm or more of IIP2, and the nulls of the fixed-seed samples lie within 27 codes of
+zero. The full-code offset at the outputs is about 112 mV at tt (`make dac`).
 
 The pick is the code nearest the null of the IM2 phasor taken as linear through codes 0 and +16,
-because the trim search and the model are not built yet. At ff_hot the slope grows to about -92 dBV
-per code on I, so one code moves IIP2 by much more there and sample 2 lands at +40.7 dBm. The
-corner work looks at it.
+because the trim search and the model are not built yet.
+
+## Drawn I core
+
+`layout/mixer_core_i.tcl` draws `mixer_core_i` in Magic from the kit's device generators, and
+`make layout` writes `build/layout/mixer_core_i.gds`. The core is 177.5 um by 160.5 um
+(28,489 um2). Each switch of the quad is four single-finger pieces in a 4 by 4 Latin square, so the
+four centroids coincide. The boost sources are one row of 29 units of 40/1 (P N ... N D N ... P N P),
+each over its own 3.5 kohm resistor, with the diode and its resistor in the middle. The DAC is a 12
+by 22 array, point-symmetric, so every bit group is centred. The idle twin units of bit 6 form its
+inner border, and the twins of bits 2 to 5 and four dummies form the outer ring. Each row of units
+faces a channel of metal-2 lines, one a net, strapped in metal 3 at the side. Every port is labelled
+on metal in the top cell.
+
+![Drawn I core](doc/mixer_core_i.png)
+
+The picture is generated by `doc/layout.py` from the built GDS.
+
+`signoff/mixer_core_i.toml` (kind analog) checks the core alone: zero DRC errors in the KLayout deck
+and in Magic's full rules, an LVS match (240 devices and 17 ports after parallel devices are merged),
+a C-only extraction, the DAC's total-current spread over all 128 codes of the extracted core
+(`benches/mixer_core_dac.sp`, at most 1%), and the planted fault that draws one bit-6 unit on the
+bit-5 line, which LVS catches. In `signoff/rxfe.toml` the cell has its `layout` key, so every row
+of the front-end simulates the extracted I core. The I mixer's wire estimates are gone, and the Q
+core's estimates now follow the I core's extraction:
+
+| Net | Before | From the I core's extraction |
+|---|---|---|
+| DP, DN (transconductor drains) | 20 fF | 136 fF |
+| BBP, BBN | 25 fF | 86 fF |
+| LOP, LON (switch gates) | 15 fF | 18 fF |
+
+Most of the drain capacitance is the coupling between drain strips, source strips and gate poly in
+the 29-unit boost row. Note that the extracted core holds 557 transistors against about 210 in its
+schematic, because the generators draw each finger and each twin unit as a device of its own, and
+the two-tone transients take about twice as long with it.
+
+## Spread and crossings
+
+`make spread` runs the two-tone bench on samples 1 to 8 at each corner. It was started once on this
+design and stopped after its first points to leave the cores to the CI run, so no spread over eight
+samples is recorded yet. The two fixed-seed samples of the sign-off run are the only mismatch
+samples of the two-tone bench reported here.
+
+`make crossings` runs each block's shortest bench at the crossings that the sign-off corners do not
+reach, and the two-tone bench once at ff, 85 C and 1.71 V. The block benches feed each block from
+fixed ideal references, not from the held-drop currents, so their currents at these crossings move
+with nothing. The run of the block benches gave, with `signoff sim` on the schematic blocks (the
+I mixer bench on the extracted core):
+
+| Block and figure | ss, -40 C, 1.71 V, high R and C | ff, 85 C, 1.71 V, low R and C | ss, -40 C, 1.71 V, low R and C | ff, 85 C, 1.89 V, high R and C |
+|---|---|---|---|---|
+| Reference settled within 1% (us) | 10 | 9.5 | 10 | 10 |
+| Reference current (uA) | 32.6 | 75.3 | 51.5 | 46.5 |
+| Held-drop output into the tail diode (uA) | 96 | 129 | 132 | 89.8 |
+| LNA gain, lowest in band (dB) | 16.4 | 15.3 | 14.7 | 17.1 |
+| LNA noise figure (dB) | 1.56 | 2.17 | 1.62 | 2.0 |
+| LNA S11 (dB) | -27 | -24.4 | -23.3 | -25 |
+| Balun gain, lowest in band (dB) | 3.73 | 2.83 | 3.1 | 3.58 |
+| Balun IIP3 at RFIN (dBm) | -2.0 | -2.7 | -3.5 | -1.4 |
+| Transconductor drain margin at 0.55 V (V) | 0.15 | 0.17 | 0.23 | 0.04 |
+| Transconductor tail margin (V) | 0.20 | 0.11 | 0.12 | 0.22 |
+| I mixer conversion gain, gates to baseband (dB) | 7.35 | 5.01 | 7.17 | 5.24 |
+| I mixer IIP3 at RFIN (dBm) | -17.6 | -16.9 | -20.4 | -14.6 |
+| I mixer IIP2 at code 0, no mismatch (dBm) | 36.0 | not finished | 36.3 | not finished |
+| I mixer IIP2 at its null code, no mismatch (dBm) | 37.5 | not finished | 35.0 | not finished |
+
+The I mixer bench at the two fast crossings and the two-tone bench at ff, 85 C and 1.71 V were
+stopped before they finished, for the same reason as the spread. The I mixer bench, fed from fixed
+currents, shows less gain at the fast crossings and an IIP2 near +36 dBm that its own trim does not
+improve at the slow ones, which the front-end with its held-drop currents does not show at the
+sign-off corners. Both stay open, with `crossings`, in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One block a file, hand-written ngspice subcircuits. `rxfe`, `mixer_i` and `mixer_q` are the parents that the benches include. |
-| `benches/` | The sign-off benches (`function`, `twotone`, `ac`, `iref`, `oplist`, `dac`) and the block benches in `benches/blocks/` |
-| `rxfe/` | Measurement code: coherent bins, gains, IIP2, IIP3, floor, settling, trim pick |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | Design review table and the design failures |
+| `benches/` | The sign-off benches (`function`, `twotone`, `ac`, `iref`, `oplist`, `dac`, `held_loop`), the drawn core's `mixer_core_dac`, the block benches in `benches/blocks/` and the crossings configuration in `benches/crossings/` |
+| `layout/` | The Magic script of the drawn I core |
+| `rxfe/` | Measurement code: coherent bins, gains, IIP2, IIP3, floor, settling, trim pick and its reach |
+| `signoff/` | The sign-off configurations (`rxfe`, kind models, and `mixer_core_i`, kind analog), the locked limits and the pending list |
+| `tests/` | Tests of the measurement code and the netlists, and the planted faults in `tests/faults/` |
+| `doc/` | Design review table, design failures, the layout picture and its generator |
 
 ## Running
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice
-and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run
-that ends SIGNOFF OPEN has failures, and every one of them is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice,
+Magic, Netgen and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
+signed off. A run that ends SIGNOFF OPEN has failures, and every one of them is listed in
+`signoff/pending`.
 
 The test command is
 
     make test
 
-It runs the tests of the measurement code and then `signoff run` on each configuration in `signoff/`.
-`.ci/run` installs what the project uses and calls it. Other targets:
+It builds its own Python environment in `build/venv` (numpy and pytest from PyPI), runs the tests of
+the measurement code, draws the I core with Magic and then runs `signoff run` on each configuration in
+`signoff/`. `.ci/run` installs the system packages and calls it. Other targets:
 
 | Target | What it runs |
 |---|---|
 | `make sim` | The two-tone bench at tt on both fixed-seed samples |
-| `make matched` | The two-tone bench at tt with mismatch off, for the IM2 slope per code of a matched mixer |
-| `make dac` | The DC sweep of both DACs over all 64 codes at tt |
-| `make oplist` | Vds minus Vdsat of the mixer devices at the LO crossing and peak, and the LNA operating point, at tt |
+| `make matched` | The two-tone bench at tt with mismatch off, with the I core extracted and then as its schematic |
+| `make spread` | The two-tone bench on samples 1 to 8 at each corner, outside CI |
+| `make crossings` | The block benches at the crossings of the ranges and the two-tone bench at ff, 85 C and 1.71 V, outside CI |
+| `make dac` | The DC sweep of both DACs over all 128 codes at tt |
+| `make oplist` | Vds minus Vdsat of the mixer devices at the LO crossing and peak with the tones on, at tt |
 | `make blocks` | The block benches at tt: reference, LNA, balun, transconductor, and the I mixer with ideal references |
+| `make layout` | The I core's GDS from its Magic script |
 | `make unit` | The tests of the measurement code alone |
 
 ## CPU time
 
-Measured on this machine, one thread per ngspice run. One two-tone transient (260 ns) takes 99 to
-125 CPU seconds in CI, where the six two-tone points run side by side, so a two-tone point of four
-transients takes 445 to 461 CPU seconds and 359 to 403 s of wall time. At tt alone, `signoff sim`,
-the other benches take: function 52 s, ac 3 s, iref 81 s for the nominal run and ten samples,
-oplist 26 s and dac 14 s. The block benches (`make blocks`) take 1.3 s (bias), 1.1 s (LNA), 5.6 s
-(balun), 1.2 s (transconductor) and 127 s (I mixer, four two-tone transients and the DAC sweep).
-They are listed in the sign-off configuration but judge no row, so `signoff run` names them and
-does not run them. The test command in CI (the tests and `signoff run` with its two planted faults,
-after the installs) took 503 s of wall time on 8 cores.
+Measured on this machine, one thread per ngspice run, in the `.ci/run` above. One two-tone
+transient (420 ns, with the extracted I core) takes about 13 to 14 CPU minutes, against about
+5.4 on the schematic core, because the extraction holds 557 transistors where the core's schematic
+has 208. The six two-tone points ran as 12 transients on 8 cores, and the spec check of the
+front-end took 3607 s of wall time, against 30 minutes aimed at for the whole of CI. That aim is
+missed, and the two-tone bench may now run 75 minutes (a first CI run stopped its points at the
+default 30). The core's own configuration (DRC, LVS, extraction, its DAC row and the planted
+layout fault) takes under a minute. The block benches are listed in the sign-off configuration
+but judge no row, so `signoff run` names them and does not run them.

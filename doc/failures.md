@@ -174,6 +174,20 @@ a bench run. The two-tone bench may now run 75 minutes. Open: drawing the twin u
 multi-finger devices so that they extract as fewer devices would bring the CI time back toward its
 aim.
 
+**Two-tone bench stops on its settling check with the extracted I core (open).** In the CI run of
+commit 24a0c63 four of six points stopped: at tt and ss_cold the IM2 bin of I moved 1.32 to 1.78 dB
+in 20 ns on sample 2, and on sample 1 no IM2 product of I stood 20 dB clear of the floor. The same
+points passed on the schematic core with the 300 ns window (attempt 1, see Corners). The extraction
+adds about 0.4 pF to each of the boost and unit gate nodes and 136 fF to each transconductor drain,
+and the slow gate nodes settle later still. The fix we expect is a stiffer unit diode (more units in
+parallel at the same density) and a boost diode with less degeneration impedance, which changes
+the layout's boost row and array.
+
+**DAC step off its line by 0.59 steps on one sample (open).** On ss_cold sample 8 the Q DAC's
+difference departs 0.589 steps from its end-point line, against 0.5. With 1 uA units of 3.8/2 the
+unit's mismatch is a larger part of a step than it was at 2 uA. First recorded attempt: none yet
+beyond the 7-bit change that caused it.
+
 ## Benches
 
 **Noise figure read by `meas`.** ngspice's `meas` does not work on a noise analysis, so the value is
