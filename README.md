@@ -22,44 +22,33 @@ bias: beta multiplier with start-up (LNA, balun), held-drop branch V(NN)/R (mixe
 
 ## Results
 
-Every figure in the first table comes from one `.ci/run` on a clean clone of commit 24a0c63, which ran `signoff run` on both configurations. Every
-row of the front-end simulates the I core as Magic's C-only extraction of the drawn layout and the Q
+Every figure in the first table comes from one `.ci/run` on a clean clone of commit 24a0c63,
+which ran `signoff run` on both configurations. Every row of the front-end simulates the I core as Magic's C-only extraction of the drawn layout and the Q
 core as its schematic with wire estimates taken from that extraction (signoff labels these rows
 "schematic", because the configuration is of kind models). Corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). A range gives the
 lower and the higher of the samples. The limits are the specification's, rows marked "own" are the
 project's, and every row that is not met is listed in `signoff/pending`.
 
-| Figure | Bench | Limit | tt | ss_cold | ff_hot | Netlist |
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | I core |
 |---|---|---|---|---|---|---|
-| Conversion gain, lower of I and Q, code 0 | function, nominal | at least 25 dB | 26.2 dB | 25.6 dB | 25.3 dB | schematic |
-| Supply power, LO excluded | function, nominal | at most 34 mW at tt | 24.3 mW |  |  | schematic |
-| Conversion gain at the picked codes | twotone, samples 1 and 2 | at least 25 dB |  |  |  |  |
-| IIP3, lower side of I and Q | twotone, samples 1 and 2 | at least -20 dBm |  |  |  |  |
-| IIP2 of I at code 0 | twotone, samples 1 and 2 | printed |  |  |  |  |
-| IIP2 of Q at code 0 | twotone, samples 1 and 2 | printed |  |  |  |  |
-| IIP2 of I after trim | twotone, samples 1 and 2 | at least +40 dBm |  |  |  |  |
-| IIP2 of Q after trim | twotone, samples 1 and 2 | at least +40 dBm |  |  |  |  |
-| IIP2 of I that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) |  |  |  |  |
-| IIP2 of Q that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) |  |  |  |  |
-| IIP2 of I with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) |  |  |  |  |
-| IIP2 of Q with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) |  |  |  |  |
-| Null of I from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) |  |  |  |  |
-| Null of Q from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) |  |  |  |  |
-| Floor below the +40 dBm IM2 level | twotone, samples 1 and 2 | at least 15 dB |  |  |  |  |
-| Noise figure of LNA and balun at 940 MHz, from .noise | ac, nominal | at most 5 dB (stretch 4) | 2.52 dB | 2.55 dB | 2.52 dB | schematic |
-| Worst S11, 925 to 960 MHz | ac, nominal | at most -10 dB | -27.1 dB | -19.3 dB | -17.8 dB | schematic |
-| Reference settled within 1%, from ramp start | iref, nominal | at most 20 us | 9.47 us | 9.51 us | 9.48 us | schematic |
-| Reference settled within 1%, over mismatch | iref, samples 1 to 10 | at most 20 us | 9.47 to 9.49 us | 9.49 to 9.52 us | 9.47 to 9.50 us | schematic |
-| Held-drop diode loop, phase margin | held_loop, nominal | at least 45 deg (own) | 87.5 deg | 87.4 deg | 88.1 deg | schematic |
-| Transconductor Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0.1 V (own) | 0.417 to 0.428 V | 0.439 to 0.442 V | 0.416 to 0.419 V | schematic |
-| Switch Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.283 to 0.304 V | 0.250 to 0.261 V | 0.275 to 0.295 V | schematic |
-| Tail Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.210 to 0.213 V | 0.197 to 0.199 V | 0.211 to 0.214 V | schematic |
-| DAC total current spread over 128 codes | dac, samples 1 to 10 | at most 1% (own) | 0.38 to 0.58 % | 0.27 to 0.40 % | 0.50 to 0.77 % | schematic |
-| DAC difference from its end-point line, I | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.17 to 0.32 | 0.21 to 0.42 | 0.15 to 0.26 | schematic |
-| DAC difference from its end-point line, Q | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.11 to 0.48 | 0.14 to 0.59 | 0.10 to 0.41 | schematic |
+| Conversion gain, lower of I and Q, code 0 | function, nominal | at least 25 dB | 26.2 dB | 25.6 dB | 25.3 dB | extracted I core |
+| Supply power, LO excluded | function, nominal | at most 34 mW at tt | 24.3 mW |  |  | extracted I core |
+| Noise figure of LNA and balun at 940 MHz, from .noise | ac, nominal | at most 5 dB (stretch 4) | 2.52 dB | 2.55 dB | 2.52 dB | extracted I core |
+| Worst S11, 925 to 960 MHz | ac, nominal | at most -10 dB | -27.1 dB | -19.3 dB | -17.8 dB | extracted I core |
+| Reference settled within 1%, from ramp start | iref, nominal | at most 20 us | 9.47 us | 9.51 us | 9.48 us | extracted I core |
+| Reference settled within 1%, over mismatch | iref, samples 1 to 10 | at most 20 us | 9.47 to 9.49 us | 9.49 to 9.52 us | 9.47 to 9.50 us | extracted I core |
+| Held-drop diode loop, phase margin | held_loop, nominal | at least 45 deg (own) | 87.5 deg | 87.4 deg | 88.1 deg | extracted I core |
+| Transconductor Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0.1 V (own) | 0.417 to 0.428 V | 0.439 to 0.442 V | 0.416 to 0.419 V | extracted I core |
+| Switch Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.283 to 0.304 V | 0.250 to 0.261 V | 0.275 to 0.295 V | extracted I core |
+| Tail Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.210 to 0.213 V | 0.197 to 0.199 V | 0.211 to 0.214 V | extracted I core |
+| DAC total current spread over 128 codes | dac, samples 1 to 10 | at most 1% (own) | 0.38 to 0.58 % | 0.27 to 0.40 % | 0.50 to 0.77 % | extracted I core |
+| DAC difference from its end-point line, I | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.17 to 0.32 | 0.21 to 0.42 | 0.15 to 0.26 | extracted I core |
+| DAC difference from its end-point line, Q | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.11 to 0.48 | 0.14 to 0.59 | 0.10 to 0.41 | extracted I core |
 
-The headroom rows at ff_hot with the supply at 1.71 V gave 0.442 to 0.444 V (transconductor),
+The headroom rows read the Q mixer, whose core devices keep their names, and the DAC spread row
+above is the I side (the Q side gave 0.25 to 0.74%). The headroom rows at ff_hot with the supply at
+1.71 V gave 0.442 to 0.444 V (transconductor),
 0.153 to 0.174 V (switch) and 0.138 to 0.141 V (tail). The reference current spread over ten
 samples is 2.3 to 2.5% (sigma over mean). The noise figure is an estimate from `.noise` on the LNA
 and balun, loaded by both mixer transconductors with the LO held at its mean, because ngspice has
