@@ -20,7 +20,7 @@ unit: $(VENV)/ready
 signoff: $(VENV)/ready layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-sim: $(VENV)/ready
+sim: $(VENV)/ready layout
 	signoff sim signoff/rxfe.toml twotone --corner tt
 
 # Mismatch off, with the drawn I core extracted and then as its schematic
@@ -39,13 +39,13 @@ crossings: $(VENV)/ready layout
 	signoff sim benches/crossings/rxfe.toml bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb --corner ss_cold,ss_cold_lowrc,ff_hot_low,ff_hot_highrc -j 4 --out build/crossings/blocks
 	signoff sim benches/crossings/rxfe.toml twotone --corner ff_hot_low -j 1 --out build/crossings/twotone
 
-dac: $(VENV)/ready
+dac: $(VENV)/ready layout
 	signoff sim signoff/rxfe.toml dac --corner tt
 
-oplist: $(VENV)/ready
+oplist: $(VENV)/ready layout
 	signoff sim signoff/rxfe.toml oplist --corner tt
 
-blocks: $(VENV)/ready
+blocks: $(VENV)/ready layout
 	@set -e; for bench in bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb; do signoff sim signoff/rxfe.toml $$bench --corner tt; done
 
 # Drawn I mixer core from its Magic script
