@@ -184,7 +184,9 @@ mirror), before it was built. A row says "open" where its run does not exist yet
      - The boost gate and the DAC unit gate are slow nodes (about 80 ns each, their diode
        resistance against about 10 pF of gates and decoupling). The two-tone window now opens at
        300 ns. The check itself is unchanged.
-     - The two-tone bench's settling check on every point, and ``make spread``.
+     - The two-tone bench's settling check on every point, and ``make spread``. Open: with the
+       extracted I core the check still stops four of the six points in CI, and the two-tone rows
+       are on the pending list.
    * - L6
      - The trim puts a DC offset on the baseband, about 0.17 V differential at full code with the
        first DAC.
