@@ -36,8 +36,6 @@ meas ac dc_gain_db find loop_db at=1k
 meas ac crossover_hz when loop_db=0 fall=1
 meas ac crossing_deg find loop_deg at=crossover_hz
 let phase_margin_deg = 180 + crossing_deg
-echo "loop_dc_gain_db = $&dc_gain_db"
-echo "crossover_mhz = $&crossover_hz" 
 echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 .end
