@@ -12,9 +12,9 @@ xrheld held heldsense 0 sky130_fd_pr__res_high_po w=1 l=44
 vheldsense heldsense 0 0
 
 * bias sinks in the held-drop block's ratios at tt, each with a mirror's output resistance
-fib ib 0 vheldsense 1.044
+fib ib 0 vheldsense 2.088
 rib ib 0 1meg
-.param ibd_ratio=0.104
+.param ibd_ratio=0.936
 fibd ibd 0 vheldsense {ibd_ratio}
 ribd ibd 0 1meg
 

@@ -7,7 +7,8 @@ oplist: Vds - Vdsat of the mixer devices at the LO crossing and peak with the to
 
 * two tones at LO+30 and LO+40 MHz, -40 dBm available each
 * Their phases line up at tone_peak. Started in phase, they would cancel at 50 ns, in the middle of
-* the recorded window.
+* the recorded window. The window runs from 30 to 70 ns, so it holds the deepest swing of each
+* output, whichever of the two an offset makes the lower.
 .param tone_amplitude={sqrt(0.4*pwr(10, -40/10))}
 .param tone_peak=50n
 
@@ -60,7 +61,7 @@ save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.xmixer_q.gate_p) v(xdut.xmixe
 + @m.xdut.xmixer_q.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmixer_q.xgm.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xgm.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmixer_q.xgm.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmixer_q.xgm.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10p 60n 40n 10p
+tran 10p 70n 30n 10p
 let q1 = @m.xdut.xmixer_q.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xcore.xcore.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
 let q2 = @m.xdut.xmixer_q.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xcore.xcore.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
 let q3 = @m.xdut.xmixer_q.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixer_q.xcore.xcore.xmq3.msky130_fd_pr__nfet_01v8[vdsat]

@@ -44,12 +44,12 @@ XMloi IB_LOI HG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=2
 XMloq IB_LOQ HG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 
 * held-drop outputs, sunk
-XMci IB_CI HN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16
-* same as XMhn: 50 uA into the boost diode
-XMcq IB_CQ HN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16
-XMdi IB_DI HN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1/10 of XMhn: 5 uA into the DAC unit diode
-XMdq IB_DQ HN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMci IB_CI HN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=166.32 ps=166.32
+* twice XMhn: 100 uA into the two boost diodes
+XMcq IB_CQ HN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=166.32 ps=166.32
+XMdi IB_DI HN VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=10.44 as=10.44 pd=75.16 ps=75.16
+* 0.9 of XMhn: 45 uA into the 45 units of the DAC diode
+XMdq IB_DQ HN VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=10.44 as=10.44 pd=75.16 ps=75.16
 
 * wire estimates
 Cwire_held_gate HG VSS 20f

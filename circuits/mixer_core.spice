@@ -11,9 +11,12 @@ XMQ4 BBP LON DN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42
 * current boost
 * Each side is 14 copies of the diode and its resistor, so the ratio holds by construction and the
 * 0.175 V across each resistor sets the match rather than the threshold.
-XMBD IB IB SBD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16 $ L 1 um: six times minimum, Vsg still leaves the IB pin near 0.25 V at 1.71 V
-XRBD VDD SBD VSS sky130_fd_pr__res_high_po w=1 l=10.5 $ 3.5 kohm: 0.175 V at 50 uA
-XMBP DP IB SBP VDD sky130_fd_pr__pfet_01v8 w=560 l=1 nf=56 ad=162.4 as=162.4 pd=1165.6 ps=1165.6 $ 14 x the diode: 0.7 mA
+* The diode is two copies at 100 uA, so the IB node settles in about 35 ns after the LO starts.
+XMBD0 IB IB SBD0 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16 $ L 1 um: six times minimum, Vsg still leaves the IB pin near 0.25 V at 1.71 V
+XMBD1 IB IB SBD1 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16
+XRBD0 VDD SBD0 VSS sky130_fd_pr__res_high_po w=1 l=10.5 $ 3.5 kohm: 0.175 V at 50 uA
+XRBD1 VDD SBD1 VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XMBP DP IB SBP VDD sky130_fd_pr__pfet_01v8 w=560 l=1 nf=56 ad=162.4 as=162.4 pd=1165.6 ps=1165.6 $ 14 diode copies: 0.7 mA
 XMBN DN IB SBN VDD sky130_fd_pr__pfet_01v8 w=560 l=1 nf=56 ad=162.4 as=162.4 pd=1165.6 ps=1165.6
 XRBP0 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
 XRBP1 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
@@ -98,11 +101,14 @@ XCF1 IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF2 IBD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds Vsg of the units
 
 * unit diode
-XMUB0 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ five units: 5 uA sets 1 uA a unit, about 0.8 uV of IM2 a code at tt
+* 45 units at 45 uA: with five, the 10 pF of unit gates took about 250 ns to settle after the LO
+* starts, which the two-tone window saw as a moving trim step.
+XMUB0 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 1 uA a unit, about 0.8 uV of IM2 a code at tt
 XMUB1 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 XMUB2 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 XMUB3 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 XMUB4 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMUB5 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=152 l=2 nf=40 ad=44.08 as=44.08 pd=327.2 ps=327.2 $ two rows of the array
 
 * unit current sources
 XMU0_0 G0 IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 3.8/2: area for a 0.5 step match, Vdsat under 0.2 V

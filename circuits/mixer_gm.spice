@@ -7,8 +7,8 @@ XM1 DP INP SP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=216 
 XM2 DN INN SN VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=216 ps=216
 
 * degeneration
-* 190 ohm: gain margin at slow-cold and fast-hot, where the held tail current leaves 1/gm larger
-XR1 SP SN VSS sky130_fd_pr__res_high_po w=4 l=1.3
+* 176 ohm: gain margin at every corner at the picked codes, where the baseband offset costs up to 0.7 dB
+XR1 SP SN VSS sky130_fd_pr__res_high_po w=4 l=0.9
 
 * split tails
 * 350/1: ten times the mirror diode for 1.0 mA, Vdsat near 0.14 V under the 0.33 V tail Vds

@@ -181,12 +181,13 @@ mirror), before it was built. A row says "open" where its run does not exist yet
      - On a further sample at ff_hot the Q IM2 at code 0 moved 1.12 dB in 20 ns, so a slow node was
        still moving at 200 ns.
      - moderate
-     - The boost gate and the DAC unit gate are slow nodes (about 80 ns each, their diode
-       resistance against about 10 pF of gates and decoupling). The two-tone window now opens at
-       300 ns. The check itself is unchanged.
-     - The two-tone bench's settling check on every point, and ``make spread``. Open: with the
-       extracted I core the check still stops four of the six points in CI, and the two-tone rows
-       are on the pending list.
+     - The boost gate and the DAC unit gate were the slow nodes (about 45 and 110 ns, their diode
+       resistance against about 10 pF of gates and decoupling, kicked harder through the
+       extraction's coupling). The unit diode is now 45 units at 45 uA and the boost diode two
+       copies at 100 uA, so both settle in about 20 ns. The two-tone window opens at 300 ns, and
+       the check itself is unchanged.
+     - The two-tone bench's settling check on every point (every reading within 0.15 dB in the
+       sign-off run), and ``make spread``.
    * - L6
      - The trim puts a DC offset on the baseband, about 0.17 V differential at full code with the
        first DAC.

@@ -4,7 +4,7 @@
 # sizes
 set quad_w   20      ;# each switch, drawn as four single-finger pieces
 set quad_l   0.15
-set boost_w  40      ;# the diode, and each of the 14 units of a boost source
+set boost_w  40      ;# each diode, and each of the 14 units of a boost source
 set boost_nf 4
 set boost_l  1
 set res_w    1
@@ -19,40 +19,30 @@ set inv_l    0.15
 set cap_w    30
 set cap_l    30
 
-# DAC arrays, top row first, for 6 and 7 bits: digits are the bit groups G0 up, F the fixed unit,
-# D the diode, a to g the twin units of bits 0 to 6 and x the dummies.  Every group but G0, GF
-# and the diode is point-symmetric about the centre, and a ring of twins and dummies closes it.
+# DAC array, top row first: digits are the bit groups G0 up, F the fixed unit, D the diode,
+# a to g the twin units of bits 0 to 6 and x the dummies.  Every group but G0, GF and the diode
+# is point-symmetric about the centre, and a ring of twins and dummies closes it.  The two rows
+# of diode units at the bottom only set the unit current, so they stand outside the ring.
 set dac_bits 7
-set dac_maps {
-    6 {
-        xffdffffbffffdffx
-        fec5e5454535e5cef
-        de4525D434D5254ed
-        fe54355aF155345ef
-        fe5435510D55345ef
-        de4525D434D5254ed
-        fec5e5354545e5cef
-        xffdffffbffffdffx
-    }
-    7 {
-        xfdfeffefdfefcfefdfefx
-        fgggggggggggggggggggge
-        egg65646563b6564656ggf
-        fgg6564656365646562ggc
-        dg65466536D26564656Dgf
-        fg65646563aF16564656ge
-        eg656465610D36564656gf
-        fgD65646562D63566456gd
-        cgg2656465636564656ggf
-        fgg6564656b36564656gge
-        eggggggggggggggggggggf
-        xfefdfefcfefdfeffefdfx
-    }
+set dac_map {
+    xfdfeffefdfefcfefdfefx
+    fgggggggggggggggggggge
+    egg65646563b6564656ggf
+    fgg6564656365646562ggc
+    dg65466536D26564656Dgf
+    fg65646563aF16564656ge
+    eg656465610D36564656gf
+    fgD65646562D63566456gd
+    cgg2656465636564656ggf
+    fgg6564656b36564656gge
+    eggggggggggggggggggggf
+    xfefdfefcfefdfeffefdfx
+    xDDDDDDDDDDDDDDDDDDDDx
+    xDDDDDDDDDDDDDDDDDDDDx
 }
-set dac_map [dict get $dac_maps $dac_bits]
 
-# Boost row, left to right: P and N units of the two sources, the diode in the middle
-set boost_order PNPNPNPNPNPNPNDNPNPNPNPNPNPNP
+# Boost row, left to right: P and N units of the two sources, the two diodes in the middle
+set boost_order PNPNPNPNPNPNPNDDNPNPNPNPNPNPNP
 
 set out build/layout/mixer_core_i.gds
 

@@ -25,8 +25,8 @@ rln lon2 LONIN 50
 
 * references
 igm VDD IBGM 100u
-ibc IBC 0 50u
-ibd IBD 0 5u
+ibc IBC 0 100u
+ibd IBD 0 45u
 ilo VDD IBLO 50u
 
 * trim pins

@@ -138,8 +138,8 @@ sample 1, I at code +16 on tt and ss_cold sample 2). The boost gate and the DAC 
 about 80 ns to settle after the LO starts: the boost diode sees 3.5 kohm of degeneration and about
 14 pF of gates and decoupling, and the five-unit DAC diode at 5 uA sees about 11 pF. The window now
 opens at 300 ns instead of 200 ns, and the largest move on the six points is then 0.93 dB (I at
-code +16, ss_cold sample 2), close to the 1 dB of the check. Open: a stiffer unit diode (more
-units in parallel, at the same current density) would give more margin.
+code +16, ss_cold sample 2), close to the 1 dB of the check. The stiffer unit diode came with the
+drawn core (see below).
 
 ## Integration
 
@@ -170,23 +170,60 @@ does, and the spread is 0.52 to 0.79% over the corners on the extracted core.
 11 CPU minutes against about 5.4 on the schematic, because the extraction holds 557 transistors
 against 208 in the core's schematic (each finger and each twin unit is a device of its own), and the
 window had moved to 300 ns. Six points side by side on 8 cores then ran past the 30-minute limit of
-a bench run. The two-tone bench may now run 75 minutes. Open: drawing the twin units and the
-multi-finger devices so that they extract as fewer devices would bring the CI time back toward its
-aim.
+a bench run. The two-tone bench may now run 75 minutes, and its decks use ngspice's KLU solver,
+which gave the same waveforms to the last printed digit in a 40 ns test and took 42 CPU seconds
+against 55. Open: drawing the twin units and the multi-finger devices so that they extract as fewer
+devices would bring the CI time back toward its aim.
 
-**Two-tone bench stops on its settling check with the extracted I core (open).** In the CI run of
-commit 24a0c63 four of six points stopped: at tt and ss_cold the IM2 bin of I moved 1.32 to 1.78 dB
-in 20 ns on sample 2, and on sample 1 no IM2 product of I stood 20 dB clear of the floor. The same
-points passed on the schematic core with the 300 ns window (attempt 1, see Corners). The extraction
-adds about 0.4 pF to each of the boost and unit gate nodes and 136 fF to each transconductor drain,
-and the slow gate nodes settle later still. The fix we expect is a stiffer unit diode (more units in
-parallel at the same density) and a boost diode with less degeneration impedance, which changes
-the layout's boost row and array.
+**Two-tone bench stops on its settling check with the extracted I core.** In the CI run of commit
+24a0c63 four of six points stopped: at tt and ss_cold the IM2 bin of I moved 1.32 to 1.78 dB in
+20 ns on sample 2, and on sample 1 no IM2 product of I stood 20 dB clear of the floor. A 900 ns
+run of two of those points, with the bias nodes saved and averaged over 100 ns windows, showed the
+cause. The DAC unit gate (IBD), five diode units at 5 uA against about 10 pF of unit gates and
+decoupling, settled with a time constant near 110 ns, and the boost gate (IB) near 45 ns. The
+extraction couples 38 fF from each transconductor drain onto IB and 160 fF from the group nodes
+onto IBD, so the LO start kicked both nodes two to six times harder than in the schematic. The
+unit current followed IBD, and at code +16 the baseband difference still drifted by about 8 uV
+at 300 ns, which the 100 ns window read as a 1.3 dB change of a 14 uV IM2 product. The unit diode
+now has 45 units at 45 uA (two added rows of the array) and the boost diode is two copies at
+100 uA. Both nodes then settle in about 20 ns, the IM2 bin stays within 0.02 dB from 120 ns on
+in a 600 ns run, and in the sign-off runs every settling reading lies within 0.15 dB.
 
-**DAC step off its line by 0.59 steps on one sample (open).** On ss_cold sample 8 the Q DAC's
-difference departs 0.589 steps from its end-point line, against 0.5. With 1 uA units of 3.8/2 the
-unit's mismatch is a larger part of a step than it was at 2 uA. First recorded attempt: none yet
-beyond the 7-bit change that caused it.
+**Headroom bench missed the deepest swing.** With the new draws of the fixed seeds, the oplist
+bench stopped on sample 1 because the lower output reached its deepest point at the end of its
+40 to 60 ns record. The two tones line up at 50 ns, so the BBP side dips there while the BBN
+side dips near 36 and 64 ns, and a few mV of offset decide which is lower. The record now runs
+from 30 to 70 ns.
+
+**IIP2 after trim under +40 dBm on the new draws.** The added devices changed the order of the
+netlist, so the fixed seeds draw new parts. On them the nulls lie 12 to 36 codes below zero and
+the untrimmed IIP2 is +29 to +37 dBm. A sweep of the I mixer of tt sample 1 over codes -48 to +32
+shows two limits. The IM2 moves 0.67 uV a code between -16 and +16 but 1.1 to 1.2 uV a code beyond
+that, so the code picked from the line through codes 0 and +16 lands past the null (code -36
+against a real-part null near -29). And a part of the IM2 stays about 6.6 uV in quadrature to the
+trim at every code, so no code gets this part above about +39 dBm. Freezing the boost gate with
+an ideal 1 nF left both unchanged. Freezing the unit gate removed about a third of the slope
+(the 10 MHz ripple on IBD, times the units steered, is part of the trim) but not the quadrature
+part. Seven more seeds at tt, in short runs, gave a perfect-real-trim IIP2 of +38 to +58 dBm.
+The attempts on record for these rows are the 7-bit DAC of 1 uA units (Corners), the window at
+300 ns (Corners) and the stiffer gate nodes above. Open. The next steps are a second trim axis for
+the quadrature part, or a cut in its source, and a pick that does not extrapolate past code +16.
+
+**Conversion gain at the picked codes under 25 dB.** With the nulls 12 to 36 codes out, the gain
+in the picked-code run fell 0.6 to 0.7 dB below its code-0 value, to 24.68 dB at ff_hot sample 2
+and 24.80 dB at ss_cold sample 1. The transconductor's degeneration went from 209 to 176 ohm
+(res_high_po 4/1.3 to 4/0.9, as read at tt), for about 0.8 dB more gain. Its mismatch draws stay
+in place, because no device was added. The picked-code gain is then 25.67 dB at worst, and IIP3
+-16.7 dBm at worst. The untrimmed IIP2 falls by about 1 dB, and the worst IIP2 after trim moves
+from +35.3 to +31.9 dBm (I of ff_hot sample 2, +36.9 dBm there before). The gain row is a limit of
+the specification and the IIP2 rows miss either way, so the change is kept.
+
+**DAC step off its line by more than half a step on some samples (open).** On the new draws the
+Q DAC's difference departs up to 0.68 steps from its end-point line (ss_cold sample 5, 2 of 30
+samples over 0.5), the I side at most 0.39. With 1 uA units of 3.8/2 the unit's mismatch is a larger
+part of a step than it was at 2 uA, and the difference is read in the mixer loads, so it also holds
+the quad's response to the baseband offset. No attempt on it yet beyond the 7-bit change that
+caused it.
 
 ## Benches
 
