@@ -22,65 +22,58 @@ bias: beta multiplier with start-up (LNA, balun), held-drop branch V(NN)/R (mixe
 
 ## Results
 
-Every figure in the first table comes from one `.ci/run` on a clean clone of commit 24a0c63,
-which ran `signoff run` on both configurations. Every row of the front-end simulates the I core as Magic's C-only extraction of the drawn layout and the Q
-core as its schematic with wire estimates taken from that extraction (signoff labels these rows
-"schematic", because the configuration is of kind models). Corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). A range gives the
-lower and the higher of the samples. The limits are the specification's, rows marked "own" are the
-project's, and every row that is not met is listed in `signoff/pending`.
-
-| Figure | Bench | Limit | tt | ss_cold | ff_hot | I core |
-|---|---|---|---|---|---|---|
-| Conversion gain, lower of I and Q, code 0 | function, nominal | at least 25 dB | 26.2 dB | 25.6 dB | 25.3 dB | extracted I core |
-| Supply power, LO excluded | function, nominal | at most 34 mW at tt | 24.3 mW |  |  | extracted I core |
-| Noise figure of LNA and balun at 940 MHz, from .noise | ac, nominal | at most 5 dB (stretch 4) | 2.52 dB | 2.55 dB | 2.52 dB | extracted I core |
-| Worst S11, 925 to 960 MHz | ac, nominal | at most -10 dB | -27.1 dB | -19.3 dB | -17.8 dB | extracted I core |
-| Reference settled within 1%, from ramp start | iref, nominal | at most 20 us | 9.47 us | 9.51 us | 9.48 us | extracted I core |
-| Reference settled within 1%, over mismatch | iref, samples 1 to 10 | at most 20 us | 9.47 to 9.49 us | 9.49 to 9.52 us | 9.47 to 9.50 us | extracted I core |
-| Held-drop diode loop, phase margin | held_loop, nominal | at least 45 deg (own) | 87.5 deg | 87.4 deg | 88.1 deg | extracted I core |
-| Transconductor Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0.1 V (own) | 0.417 to 0.428 V | 0.439 to 0.442 V | 0.416 to 0.419 V | extracted I core |
-| Switch Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.283 to 0.304 V | 0.250 to 0.261 V | 0.275 to 0.295 V | extracted I core |
-| Tail Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.210 to 0.213 V | 0.197 to 0.199 V | 0.211 to 0.214 V | extracted I core |
-| DAC total current spread over 128 codes | dac, samples 1 to 10 | at most 1% (own) | 0.38 to 0.58 % | 0.27 to 0.40 % | 0.50 to 0.77 % | extracted I core |
-| DAC difference from its end-point line, I | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.17 to 0.32 | 0.21 to 0.42 | 0.15 to 0.26 | extracted I core |
-| DAC difference from its end-point line, Q | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.11 to 0.48 | 0.14 to 0.59 | 0.10 to 0.41 | extracted I core |
-
-The headroom rows read the Q mixer, whose core devices keep their names, and the DAC spread row
-above is the I side (the Q side gave 0.25 to 0.74%). The headroom rows at ff_hot with the supply at
-1.71 V gave 0.442 to 0.444 V (transconductor),
-0.153 to 0.174 V (switch) and 0.138 to 0.141 V (tail). The reference current spread over ten
-samples is 2.3 to 2.5% (sigma over mean). The noise figure is an estimate from `.noise` on the LNA
-and balun, loaded by both mixer transconductors with the LO held at its mean, because ngspice has
-no periodic noise analysis. The DAC row of the Q side misses on one sample of thirty (0.589 steps
-at ss_cold sample 8).
-
-The two-tone bench did not finish in that run. With the extracted I core, four of its six points
-stopped on the bench's own settling check: at tt and ss_cold the IM2 bin of I moved 1.32 to
-1.78 dB in 20 ns on sample 2, and on sample 1 no IM2 product of I stood 20 dB clear of the floor to
-check settling at all. Every two-tone row is therefore open in `signoff/pending`. The same bench
-on the schematic I core (`signoff sim signoff/rxfe.toml twotone --samples 2`, run before the
-layout key was set and before the Q core took its new wire estimates) passed its checks on all six
-points and gave:
+Every figure in the table comes from one `.ci/run` on a clean clone of commit 9c37d50, which ran
+`signoff run` on both configurations. Every row of the front-end simulates the I core as Magic's
+C-only extraction of the drawn layout and the Q core as its schematic with wire estimates taken from
+that extraction (signoff labels these rows "schematic", because the configuration is of kind
+models). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff,
+1.89 V, 85 C, low R and C). A range gives the lower and the higher of the samples. The limits are
+the specification's, rows marked "own" are the project's, and every row that is not met is listed in
+`signoff/pending`.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| Conversion gain at the picked codes | twotone, samples 1 and 2 | at least 25 dB | 27.01 to 27.04 dB | 26.44 to 26.49 dB | 26.12 to 26.18 dB | schematic I core |
-| IIP3, lower side of I and Q | twotone, samples 1 and 2 | at least -20 dBm | -15.6 to -15.0 dBm | -14.6 to -13.9 dBm | -14.3 to -13.7 dBm | schematic I core |
-| IIP2 of I at code 0 | twotone, samples 1 and 2 | printed | +30.1 to +34.2 dBm | +31.1 to +35.4 dBm | +32.2 to +36.4 dBm | schematic I core |
-| IIP2 of Q at code 0 | twotone, samples 1 and 2 | printed | +34.3 to +41.4 dBm | +37.1 to +42.7 dBm | +37.6 to +45.2 dBm | schematic I core |
-| IIP2 of I after trim | twotone, samples 1 and 2 | at least +40 dBm | +47.9 to +53.3 dBm | +47.3 to +54.1 dBm | +51.7 to +56.6 dBm | schematic I core |
-| IIP2 of Q after trim | twotone, samples 1 and 2 | at least +40 dBm | +52.8 to +55.3 dBm | +51.9 to +60.0 dBm | +58.6 to +61.4 dBm | schematic I core |
-| IIP2 of I that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) | +52.6 to +55.5 dBm | +64.5 to +64.9 dBm | +51.6 to +57.6 dBm | schematic I core |
-| IIP2 of Q that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) | +54.3 to +56.2 dBm | +52.5 to +57.9 dBm | +60.1 to +61.1 dBm | schematic I core |
-| IIP2 of I with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) | +52.2 to +54.7 dBm | +60.7 to +61.0 dBm | +51.4 to +56.4 dBm | schematic I core |
-| IIP2 of Q with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) | +53.2 to +55.3 dBm | +52.1 to +56.5 dBm | +56.8 to +59.6 dBm | schematic I core |
-| Null of I from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) | 41.0 to 50.2 codes | 43.1 to 50.7 codes | 42.8 to 53.0 codes | schematic I core |
-| Null of Q from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) | 50.4 to 60.0 codes | 53.9 to 59.5 codes | 51.5 to 61.5 codes | schematic I core |
-| Floor below the +40 dBm IM2 level | twotone, samples 1 and 2 | at least 15 dB | 22.9 to 29.9 dB | 22.3 to 29.1 dB | 29.3 to 39.0 dB | schematic I core |
+| Conversion gain, lower of I and Q, code 0 | function, nominal | at least 25 dB | 26.8 dB | 26.2 dB | 26.0 dB | extracted I core |
+| Supply power, LO excluded | function, nominal | at most 34 mW at tt | 24.7 mW |  |  | extracted I core |
+| Conversion gain at the picked codes | twotone, samples 1 and 2 | at least 25 dB | 26.73 dB | 25.70 to 26.11 dB | 25.67 to 25.98 dB | extracted I core |
+| IIP3, lower side of I and Q | twotone, samples 1 and 2 | at least -20 dBm | -16.7 to -16.4 dBm | -15.8 to -15.4 dBm | -15.5 to -15.0 dBm | extracted I core |
+| IIP2 of I at code 0 | twotone, samples 1 and 2 | printed | +27.7 to +28.4 dBm | +28.8 to +29.2 dBm | +31.2 to +32.1 dBm | extracted I core |
+| IIP2 of Q at code 0 | twotone, samples 1 and 2 | printed | +30.6 to +32.6 dBm | +31.2 to +33.4 dBm | +32.8 to +35.5 dBm | extracted I core |
+| IIP2 of I after trim | twotone, samples 1 and 2 | at least +40 dBm | +34.1 to +34.4 dBm | +42.9 to +43.3 dBm | +31.9 to +37.2 dBm | extracted I core |
+| IIP2 of Q after trim | twotone, samples 1 and 2 | at least +40 dBm | +39.3 to +41.4 dBm | +46.5 to +47.3 dBm | +37.3 to +40.9 dBm | extracted I core |
+| IIP2 of I that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) | +40.1 to +50.0 dBm | +41.9 to +45.8 dBm | +39.7 to +40.0 dBm | extracted I core |
+| IIP2 of Q that a perfect real trim reaches | twotone, samples 1 and 2 | at least +40 dBm (own) | +39.3 to +41.2 dBm | +47.5 to +50.7 dBm | +37.2 to +40.0 dBm | extracted I core |
+| IIP2 of I with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) | +40.1 to +49.8 dBm | +41.8 to +45.7 dBm | +39.7 to +40.0 dBm | extracted I core |
+| IIP2 of Q with the real-trim residual and half a code | twotone, samples 1 and 2 | at least +40 dBm (own) | +39.3 to +41.2 dBm | +47.3 to +50.4 dBm | +37.2 to +40.0 dBm | extracted I core |
+| Null of I from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) | 23.7 to 29.8 codes | 39.4 to 40.0 codes | 27.7 to 37.4 codes | extracted I core |
+| Null of Q from the nearer end of the code range | twotone, samples 1 and 2 | at least 8 codes (own) | 38.4 to 47.1 codes | 45.9 to 51.4 codes | 35.6 to 48.7 codes | extracted I core |
+| Floor below the +40 dBm IM2 level | twotone, samples 1 and 2 | at least 15 dB | 44.9 dB | 42.4 to 43.1 dB | 46.8 dB | extracted I core |
+| Noise figure of LNA and balun at 940 MHz, from .noise | ac, nominal | at most 5 dB (stretch 4) | 2.52 dB | 2.55 dB | 2.52 dB | extracted I core |
+| Worst S11, 925 to 960 MHz | ac, nominal | at most -10 dB | -27.1 dB | -19.3 dB | -17.8 dB | extracted I core |
+| Reference settled within 1%, from ramp start | iref, nominal | at most 20 us | 9.47 us | 9.51 us | 9.48 us | extracted I core |
+| Reference settled within 1%, over mismatch | iref, samples 1 to 10 | at most 20 us | 9.46 to 9.49 us | 9.49 to 9.52 us | 9.47 to 9.50 us | extracted I core |
+| Held-drop diode loop, phase margin | held_loop, nominal | at least 45 deg (own) | 87.5 deg | 87.4 deg | 88.1 deg | extracted I core |
+| Transconductor Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0.1 V (own) | 0.408 to 0.435 V | 0.419 to 0.448 V | 0.399 to 0.427 V | extracted I core |
+| Switch Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.289 to 0.291 V | 0.248 to 0.254 V | 0.280 to 0.281 V | extracted I core |
+| Tail Vds over Vdsat, LO crossing and peak, tones on | oplist, samples 1 and 2 | at least 0 V (own) | 0.202 to 0.213 V | 0.189 to 0.199 V | 0.205 to 0.214 V | extracted I core |
+| DAC total current spread over 128 codes | dac, samples 1 to 10 | at most 1% (own) | 0.44 to 0.72 % | 0.33 to 0.52 % | 0.55 to 0.92 % | extracted I core |
+| DAC difference from its end-point line, I | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.12 to 0.33 | 0.15 to 0.39 | 0.11 to 0.30 | extracted I core |
+| DAC difference from its end-point line, Q | dac, samples 1 to 10 | at most 0.5 steps (own) | 0.12 to 0.55 | 0.15 to 0.68 | 0.11 to 0.47 | extracted I core |
 
-In that run the slope per code lay between -116.4 and -122.2 dBV at every corner and sample, and
-the baseband offset at the picked codes between -10.3 and +38.4 mV.
+The IIP2 after trim misses on the two fixed-seed samples, and so do the own rows that bound what a
+real trim can reach. On these draws the nulls lie 12 to 40 codes below zero, where the IM2 moves
+faster per code than between codes 0 and +16, so the pick overshoots, and a part of the IM2 lies in
+quadrature to the trim, which no code removes (design failures notes, Drawn I core). The slope per
+code lay between -119.1 and -127.1 dBV at every corner and sample, the baseband offset at the picked
+codes between -77.7 and -22.0 mV, and every settling reading of the two-tone bench within 0.15 dB.
+
+The headroom rows read the Q mixer, whose core devices keep their names, and the DAC spread row
+above is the I side (the Q side gave 0.32 to 0.76%). The headroom rows at ff_hot with the supply at
+1.71 V gave 0.426 to 0.450 V (transconductor), 0.158 to 0.160 V (switch) and 0.133 to 0.141 V
+(tail). The reference current spread over ten samples is 2.3 to 2.5% (sigma over mean). The noise
+figure is an estimate from `.noise` on the LNA and balun, loaded by both mixer transconductors with
+the LO held at its mean, because ngspice has no periodic noise analysis. The DAC row of the Q side
+misses on two samples of thirty (0.55 steps at tt sample 5 and 0.68 steps at ss_cold sample 5).
 
 ## Ports
 
@@ -128,9 +121,13 @@ mirror images, so the IM2 phasor is odd in code.
 We went from 6 bits of 2 uA units to 7 bits of 1 uA units because the IM2 moved with the square of
 the code as well as linearly at 2 uA (the slope read through codes 0 and +16 fell by 16 dB when the
 unit was halved), while the linear trim that the model and the search assume needs the linear part
-to dominate. With 1 uA units one code moves the IM2 by -116 to -125 dBV at every corner, so half a code is
-worth +60 dBm or more of IIP2, and the nulls of the fixed-seed samples lie within 27 codes of
-zero. The full-code offset at the outputs is about 112 mV at tt (`make dac`).
+to dominate. With 1 uA units one code moves the IM2 by -119 to -127 dBV at every corner, read
+through codes 0 and +16, so half a code is worth +60 dBm or more of IIP2. The nulls of the
+fixed-seed samples lie 12 to 40 codes below zero, where the IM2 moves about 60% more per code than
+near zero, so the pick through codes 0 and +16 overshoots them. A part of the IM2 also lies in
+quadrature to the trim, and no code removes it. Both are why the IIP2 after trim misses on the
+fixed seeds (see Results). The full-code offset at the outputs is 120 to 142 mV at tt on ten
+samples (`make dac`).
 
 The pick is the code nearest the null of the IM2 phasor taken as linear through codes 0 and +16,
 because the trim search and the model are not built yet.
@@ -174,15 +171,18 @@ the two-tone transients take about twice as long with it.
 
 ## Spread and crossings
 
-`make spread` runs the two-tone bench on samples 1 to 8 at each corner. It was started once on this
-design and stopped after its first points to leave the cores to the CI run, so no spread over eight
-samples is recorded yet. The two fixed-seed samples of the sign-off run are the only mismatch
-samples of the two-tone bench reported here.
+`make spread` runs the two-tone bench on samples 1 to 8 at each corner. It has not been run on this
+design, so no spread over eight samples is recorded. Short runs of seeds 1 and 3 to 8 at tt (codes
+0 and +16 only, 220 ns, read from a window at 110 ns, before the degeneration change) put the I
+nulls between -27 and +21 codes and the Q nulls between -25 and +19, with a perfect real trim
+reaching +38 to +58 dBm. The two fixed-seed samples therefore lie at the negative end of that
+spread.
 
 `make crossings` runs each block's shortest bench at the crossings that the sign-off corners do not
 reach, and the two-tone bench once at ff, 85 C and 1.71 V. The block benches feed each block from
 fixed ideal references, not from the held-drop currents, so their currents at these crossings move
-with nothing. The run of the block benches gave, with `signoff sim` on the schematic blocks (the
+with nothing. The run of the block benches, made before the unit diode, the boost diodes and the
+degeneration changed and not repeated since, gave with `signoff sim` on the schematic blocks (the
 I mixer bench on the extracted core):
 
 | Block and figure | ss, -40 C, 1.71 V, high R and C | ff, 85 C, 1.71 V, low R and C | ss, -40 C, 1.71 V, low R and C | ff, 85 C, 1.89 V, high R and C |
@@ -250,11 +250,11 @@ the measurement code, draws the I core with Magic and then runs `signoff run` on
 ## CPU time
 
 Measured on this machine, one thread per ngspice run, in the `.ci/run` above. One two-tone
-transient (420 ns, with the extracted I core) takes about 13 to 14 CPU minutes, against about
-5.4 on the schematic core, because the extraction holds 557 transistors where the core's schematic
-has 208. The six two-tone points ran as 12 transients on 8 cores, and the spec check of the
-front-end took 3607 s of wall time, against 30 minutes aimed at for the whole of CI. That aim is
-missed, and the two-tone bench may now run 75 minutes (a first CI run stopped its points at the
-default 30). The core's own configuration (DRC, LVS, extraction, its DAC row and the planted
-layout fault) takes under a minute. The block benches are listed in the sign-off configuration
-but judge no row, so `signoff run` names them and does not run them.
+transient (420 ns, with the extracted I core and the KLU solver) took 593 to 732 CPU seconds with
+twelve runs sharing eight cores, against about 5.4 minutes on the schematic core before the layout
+key was set. The extraction holds 605 transistors where the core's schematic has about 210. The six
+two-tone points took 2108 to 2429 s of wall time each, the spec check of the front-end 2906 s, and
+the whole `.ci/run` 3260 s (54 minutes), against 30 minutes aimed at. That aim is missed, and the
+two-tone bench may run 75 minutes. The core's own configuration (DRC, LVS, extraction, its DAC row
+and the planted layout fault) takes under a minute. The block benches are listed in the sign-off
+configuration but judge no row, so `signoff run` names them and does not run them.
