@@ -11,7 +11,7 @@ XMQ4 BBP LON DN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42
 * current boost
 * Each side is 14 copies of the diode and its resistor, so the ratio holds by construction and the
 * 0.175 V across each resistor sets the match rather than the threshold.
-* The diode is two copies at 100 uA, so the IB node settles in about 35 ns after the LO starts.
+* The diode is two copies at 100 uA, so the IB node settles in about 20 ns after the LO starts.
 XMBD0 IB IB SBD0 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16 $ L 1 um: six times minimum, Vsg still leaves the IB pin near 0.25 V at 1.71 V
 XMBD1 IB IB SBD1 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16
 XRBD0 VDD SBD0 VSS sky130_fd_pr__res_high_po w=1 l=10.5 $ 3.5 kohm: 0.175 V at 50 uA
@@ -101,9 +101,9 @@ XCF1 IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF2 IBD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds Vsg of the units
 
 * unit diode
-* 45 units at 45 uA: with five, the 10 pF of unit gates took about 250 ns to settle after the LO
-* starts, which the two-tone window saw as a moving trim step.
-XMUB0 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 1 uA a unit, about 0.8 uV of IM2 a code at tt
+* 45 units at 45 uA: with five, the 10 pF of unit gates settled with a time constant near 110 ns
+* after the LO starts, which the two-tone window saw as a moving trim step.
+XMUB0 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 1 uA a unit, about 0.7 uV of IM2 a code at tt
 XMUB1 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 XMUB2 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 XMUB3 IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
