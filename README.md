@@ -169,6 +169,23 @@ the boost row (137 and 138 fF with its 30 units, within 2 fF of the estimate). N
 extracted core holds 605 transistors against about 210 in its schematic, because the generators draw each finger and each twin unit as a device of its own, and
 the two-tone transients take about twice as long with it.
 
+`make matched` runs the two-tone bench at tt with mismatch off, once on the extracted I core and
+once with `--schematic`. Its run on commit 84faa45 gave:
+
+| Figure, tt, mismatch off | Extracted I core | Schematic I core | Q core (schematic), extracted run |
+|---|---|---|---|
+| IM2 at code 0 | -109.7 dBV | -113.9 dBV | -120.8 dBV |
+| IIP2 at code 0 | +46.5 dBm | +51.7 dBm | +57.8 dBm |
+| IM2 slope per code | -122.3 dBV | -117.4 dBV | -120.2 dBV |
+| Null | +3.4 codes | +1.4 codes | +0.8 codes |
+| IIP2 at the picked code | +53.8 dBm | +60.4 dBm | +65.7 dBm |
+
+The drawn core therefore adds some IM2 of its own, about two codes' worth. Its source has not been
+traced. The extraction holds small imbalances that could give it, for example 1.1 fF more
+coupling from the transconductor drains onto BBP than onto BBN. That is small against the 12 to 40 codes that mismatch asks for on the
+fixed seeds. Both runs passed their settling check, with the Q product at code 0 (about -120 dBV)
+moving 0.91 and 0.97 dB in 20 ns, close to the 1 dB of the check.
+
 ## Spread and crossings
 
 `make spread` runs the two-tone bench on samples 1 to 8 at each corner. It has not been run on this
