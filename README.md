@@ -107,7 +107,8 @@ frequency by 2 pF, and its phase margin is a row of its own.
 The DAC of each core has 127 unit PMOS sources (3.8/2, 1 uA each at tt) in binary groups of 1 to 64
 units and one fixed unit that always feeds BBN. A diode of 45 units at 45 uA on its own pin (IBD)
 biases them, apart from the boost sources. That many diode units make IBD settle in about 20 ns
-after the LO starts, where five units took about 110 ns. Bit k of the offset-binary code (the trim code plus 64, so the
+after the LO starts, where five units took about 110 ns (two long probe runs of tt sample 2, in the
+design failures notes, Drawn I core). Bit k of the offset-binary code (the trim code plus 64, so the
 MSB pin inverted) steers its group to BBP when set and to BBN when clear. A code c therefore moves
 the current difference between the outputs by 2c units while the total stays at 128 units. Each
 group has an idle twin node of equal capacitance steered the other way, so the output capacitance
@@ -121,13 +122,13 @@ mirror images, so the IM2 phasor is odd in code.
 We went from 6 bits of 2 uA units to 7 bits of 1 uA units because the IM2 moved with the square of
 the code as well as linearly at 2 uA (the slope read through codes 0 and +16 fell by 16 dB when the
 unit was halved), while the linear trim that the model and the search assume needs the linear part
-to dominate. With 1 uA units one code moves the IM2 by -119 to -127 dBV at every corner, read
-through codes 0 and +16, so half a code is worth +60 dBm or more of IIP2. The nulls of the
+to dominate. With 1 uA units one code moves the IM2 by -119 to -127 dBV at every corner in the CI
+run of 9c37d50, read through codes 0 and +16, so half a code is worth +60 dBm or more of IIP2. The nulls of the
 fixed-seed samples lie 12 to 40 codes below zero, where the IM2 moves about 60% more per code than
 near zero, so the pick through codes 0 and +16 overshoots them. A part of the IM2 also lies in
 quadrature to the trim, and no code removes it. Both are why the IIP2 after trim misses on the
 fixed seeds (see Results). The full-code offset at the outputs is 120 to 142 mV at tt on ten
-samples (`make dac`).
+samples, in a `signoff sim` run of the dac bench on the circuits of 9c37d50.
 
 The pick is the code nearest the null of the IM2 phasor taken as linear through codes 0 and +16,
 because the trim search and the model are not built yet.
