@@ -127,7 +127,7 @@ run of 9c37d50, read through codes 0 and +16, so half a code is worth +60 dBm or
 fixed-seed samples lie 12 to 40 codes below zero, where the IM2 moves about 60% more per code than
 near zero, so the pick through codes 0 and +16 overshoots them. A part of the IM2 also lies in
 quadrature to the trim, and no code removes it. Both are why the IIP2 after trim misses on the
-fixed seeds (see Results). The full-code offset at the outputs is 120 to 142 mV at tt on ten
+fixed seeds (see Results). The full-code offset at the outputs is 114 to 142 mV at tt on ten
 samples, in a `signoff sim` run of the dac bench on the circuits of 9c37d50.
 
 The pick is the code nearest the null of the IM2 phasor taken as linear through codes 0 and +16,
