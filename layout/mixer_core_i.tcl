@@ -190,9 +190,15 @@ for {set i 0} {$i < $nboost} {incr i} {
 }
 
 # DAC array
-set dac_x0 6.0
-set dac_dx 3.2
-set dac_y0 [expr {$boost_tap_y + 5.6}]
+# The unit wiring below is written for the unit's own strips: its source and drain strips stand
+# ux_s from its centre and its gate contacts uy_g above and below it.
+set ux_s [expr {$unit_l / 2.0}]
+set uy_g [expr {$unit_w / 2.0}]
+set dac_x0 [expr {5.0 + $ux_s}]
+set dac_dx [expr {1.2 + 2.0 * $ux_s}]
+# a unit taller than 3.8 um pushes its tap rail and its channel lines out by ue
+set ue [expr {max(0.0, $uy_g - 1.9)}]
+set dac_y0 [expr {$boost_tap_y + 5.6 + $ue}]
 set rows [lreverse $dac_map]
 set npair [expr {[llength $rows] / 2}]
 set ncol [string length [lindex $rows 0]]
@@ -206,24 +212,24 @@ for {set k 0} {$k < $dac_bits} {incr k} {
 }
 lappend nets GF
 for {set k 0} {$k < $dac_bits} {incr k} { lappend nets H$k }
-set row_dy [expr {6.0 + 0.6 * ([llength $nets] - 1)}]    ;# from a row to the one facing it
-set pair_dy [expr {$row_dy + 6.0}]
-set strap_x0 [expr {$dac_x1 + 3.1}]
+set row_dy [expr {6.0 + 2.0 * $ue + 0.6 * ([llength $nets] - 1)}]    ;# from a row to the one facing it
+set pair_dy [expr {$row_dy + 6.0 + 2.0 * $ue}]
+set strap_x0 [expr {$dac_x1 + 2.1 + $ux_s}]
 proc strap_x {net} { expr {$::strap_x0 + 0.8 * [lsearch $::nets $net]} }
 set steer_tap_x [expr {[strap_x H$msb] + 1.3}]
-set dac_top [expr {$dac_y0 - 3.0 + $npair * $pair_dy}]
+set dac_top [expr {$dac_y0 - 3.0 - $ue + $npair * $pair_dy}]
 
-box_paint nwell [expr {$dac_x0 - 2.0}] [expr {$dac_y0 - 3.65}] [expr {$dac_x1 + 2.0}] [expr {$dac_top + 0.65}]
+box_paint nwell [expr {$dac_x0 - 1.0 - $ux_s}] [expr {$dac_y0 - 3.65 - $ue}] [expr {$dac_x1 + 1.0 + $ux_s}] [expr {$dac_top + 0.65}]
 for {set p 0} {$p <= $npair} {incr p} {
-    set y [expr {$dac_y0 - 3.0 + $p * $pair_dy}]
-    tap n [expr {$dac_x0 - 1.6}] [expr {$y - 0.25}] [expr {$dac_x1 + 1.6}] [expr {$y + 0.25}]
+    set y [expr {$dac_y0 - 3.0 - $ue + $p * $pair_dy}]
+    tap n [expr {$dac_x0 - 0.6 - $ux_s}] [expr {$y - 0.25}] [expr {$dac_x1 + 0.6 + $ux_s}] [expr {$y + 0.25}]
     hline m1 $y 1.0 [expr {$steer_tap_x + 0.3}] 0.6
     box_paint via1 1.1 [expr {$y - 0.2}] 1.9 [expr {$y + 0.2}]
 }
 foreach net $nets {
     for {set p 0} {$p < $npair} {incr p} {
-        set y [expr {$dac_y0 + $p * $pair_dy + 3.0 + 0.6 * [lsearch $nets $net]}]
-        hline m2 $y [expr {$dac_x0 - 1.6}] [expr {[strap_x $net] + 0.2}]
+        set y [expr {$dac_y0 + $p * $pair_dy + 3.0 + $ue + 0.6 * [lsearch $nets $net]}]
+        hline m2 $y [expr {$dac_x0 - 0.6 - $ux_s}] [expr {[strap_x $net] + 0.2}]
         via2 [strap_x $net] $y
     }
     vline m3 [strap_x $net] [expr {$dac_y0 - 1.0}] [expr {$dac_top - 0.8}] 0.4
@@ -239,9 +245,9 @@ proc unit_via {x y} {
     via1 [expr {$ux + $us*$x}] [expr {$uy + $us*$y}]
 }
 proc unit_line {net} {
-    global us nets row_dy
+    global us nets row_dy ue
     set j [lsearch $nets $net]
-    expr {$us > 0 ? 3.0 + 0.6*$j : $row_dy - 3.0 - 0.6*$j}
+    expr {$us > 0 ? 3.0 + $ue + 0.6*$j : $row_dy - 3.0 - $ue - 0.6*$j}
 }
 
 for {set r 0} {$r < 2 * $npair} {incr r} {
@@ -253,22 +259,27 @@ for {set r 0} {$r < 2 * $npair} {incr r} {
         place $unit_cell $ux $uy [expr {$us > 0 ? 0 : 180}]
 
         # source to the rail; gate to IBD, or to the source when off; drain to its line
-        unit_paint m1 -1.26 -1.6 -1.03 -2.75
+        set xs [expr {$ux_s + 0.03}]
+        set xe [expr {$ux_s + 0.26}]
+        set ys [expr {$uy_g - 0.3}]
+        set yg [expr {$uy_g + 0.205}]
+        set yt [expr {$uy_g + 0.435}]
+        unit_paint m1 -$xe -$ys -$xs [expr {-2.75 - $ue}]
         if {[string is digit $kind] || $kind in {F D}} {
             set line [unit_line IBD]
-            unit_paint m1 -0.38 2.15 -0.12 $line
+            unit_paint m1 -0.38 [expr {$uy_g + 0.25}] -0.12 $line
             unit_via -0.25 $line
         } else {
-            unit_paint m1 -1.26 1.6 -1.03 2.335
-            unit_paint m1 -1.26 2.105 -0.2 2.335
+            unit_paint m1 -$xe $ys -$xs $yt
+            unit_paint m1 -$xe $yg -0.2 $yt
         }
         if {$kind eq "x"} {
-            unit_paint m1 1.03 1.6 1.26 2.335
-            unit_paint m1 0.2 2.105 1.26 2.335
+            unit_paint m1 $xs $ys $xe $yt
+            unit_paint m1 0.2 $yg $xe $yt
         } else {
             set line [unit_line [dict get $drain_net $kind]]
-            unit_paint m1 1.0 1.6 1.29 $line
-            unit_via 1.145 $line
+            unit_paint m1 $ux_s $ys [expr {$ux_s + 0.29}] $line
+            unit_via [expr {$ux_s + 0.145}] $line
         }
     }
 }
@@ -355,14 +366,14 @@ foreach sw $switches {
     via2 [bundle_x $gate] $top
 }
 set steer_top [expr {$y + 2.0}]
-box_paint nwell [expr {$steer_tap_x - 0.7}] [expr {$dac_y0 - 3.65}] [expr {$bundle_x0 - 0.8}] [expr {$dac_top + 0.65}]
-tap n [expr {$steer_tap_x - 0.25}] [expr {$dac_y0 - 3.25}] [expr {$steer_tap_x + 0.25}] [expr {$dac_top + 0.25}]
+box_paint nwell [expr {$steer_tap_x - 0.7}] [expr {$dac_y0 - 3.65 - $ue}] [expr {$bundle_x0 - 0.8}] [expr {$dac_top + 0.65}]
+tap n [expr {$steer_tap_x - 0.25}] [expr {$dac_y0 - 3.25 - $ue}] [expr {$steer_tap_x + 0.25}] [expr {$dac_top + 0.25}]
 
 # Bottom channel joining the bundle to the quad's own output lines
 set channel_y {BBP 0 BBN 0}
 dict set channel_y BBP [expr {$boost_tap_y + 2.0}]
 dict set channel_y BBN [expr {$boost_tap_y + 2.6}]
-set quad_ring [expr {$dac_y0 - 2.1}]
+set quad_ring [expr {$dac_y0 - 2.1 - $ue}]
 foreach net $bundle {
     if {$net in {BBP BBN}} {
         set y0 [expr {[dict get $channel_y $net] - 0.2}]
@@ -490,6 +501,8 @@ foreach {i net} {0 IB 1 IB 2 IBD} {
 
     # bottom plate to the tap rail, or to the plate below
     if {$row == 0} {
+        # the tap rail and the gate bar run on under the capacitors where these stand past the boost row
+        hline m1 $boost_tap_y [expr {$boost_x1 + $boost_end}] [expr {$x + 10.5}] 0.6
         vline m3 [expr {$x + 10.0}] $boost_tap_y $plate_bottom 0.6
         via2 [expr {$x + 10.0}] $boost_tap_y
         via1 [expr {$x + 10.0}] $boost_tap_y
@@ -499,6 +512,7 @@ foreach {i net} {0 IB 1 IB 2 IBD} {
 
     # top plate down to the gate bar or the IB plate below, or over the top to the IBD strap
     if {$net eq "IB" && $row == 0} {
+        hline m1 $ib_y [expr {$boost_x1 + $boost_end - 0.5}] [expr {$x - 9.7}]
         vline m4 [expr {$x - 10.0}] [expr {$plate_bottom - 2.9}] [expr {$plate_bottom + 1.0}] 1.0
         via24 [expr {$x - 10.0}] [expr {$plate_bottom - 2.5}]
         vline m2 [expr {$x - 10.0}] $ib_y [expr {$plate_bottom - 2.5}]

@@ -218,12 +218,35 @@ in place, because no device was added. The picked-code gain is then 25.67 dB at 
 from +35.3 to +31.9 dBm (I of ff_hot sample 2, +36.9 dBm there before). The gain row is a limit of
 the specification and the IIP2 rows miss either way, so the change is kept.
 
-**DAC step off its line by more than half a step on some samples (open).** On the new draws the
-Q DAC's difference departs up to 0.68 steps from its end-point line (ss_cold sample 5, 2 of 30
-samples over 0.5), the I side at most 0.39. With 1 uA units of 3.8/2 the unit's mismatch is a larger
-part of a step than it was at 2 uA, and the difference is read in the mixer loads, so it also holds
-the quad's response to the baseband offset. No attempt on it yet beyond the 7-bit change that
-caused it.
+**DAC step off its line by more than half a step on some samples (open).** On the draws of the
+7-bit core the Q DAC's difference departs up to 0.68 steps from its end-point line (ss_cold sample
+5, 2 of 30 samples over 0.5), the I side at most 0.39. The departure sits at the step from code -1
+to 0, where the 64 units of the MSB take over from the other 63: that step is 1.32 steps short on
+ss_cold sample 5, so the unit mismatch sets it, not the quad's response to the offset. A unit of
+3.8/2 runs its 1 uA in moderate inversion, where the current follows the threshold closely, and it
+has only about 0.3 V across it between VDD and the baseband outputs. Attempts, each a `signoff sim`
+run of the dac bench (the last also of the two-tone bench at tt on samples 1 and 2), with the
+netlists of the attempts not committed:
+- 1.2/6 (W/L 0.2): 0.30 steps on ss_cold sample 5, but the unit's Vdsat came near the 0.3 V across
+  it, and the total moved up to 1.71% over the codes (ss_cold, samples 1 to 5; limit 1%).
+- 2/4 (W/L 0.5): at most 0.22 steps on ss_cold samples 1 to 4, but the total moved up to 1.23% at
+  tt, and 1.22% on the drawn core alone at ff_hot.
+- 3.5/3.5 (W/L 1, 12 um2; Vdsat 0.14 to 0.19 V): at most 0.43 steps on 30 samples, but the I total
+  moved 1.17% on ff_hot sample 6 (2 of 30 over). The total rises with the square of the code, by
+  about 1.5 uA at the ends on that sample against 0.9 uA with 3.8/2.
+- 5/4 (W/L 1.25, 20 um2; Vdsat 0.12 to 0.17 V, layout 208.5 by 198.3 um): at most 0.37 steps, and
+  the I total at most 0.997%, met with no margin. At tt the IM2 moved by about 5 dB more a code (Q
+  sample 1, -117.0 against -122.2 dBV) and the share of the code-0 product that lies in quadrature
+  to the trim rose from 0.37 to 0.52, so the real-trim IIP2 of the Q mixer, whose mismatch draws
+  did not change, fell from +39.3 to +35.8 dBm on sample 1 and from +41.3 to +38.1 dBm on sample 2.
+  The larger unit gates and gate-drain capacitance on IBD change the part of the trim that comes
+  through the IBD node, so the unit's size is part of the trim's phase.
+
+The 3.8/2 unit stays, because the IIP2 after trim is the headline and already misses, and the row
+stays open with these attempts. The layout script now takes the unit's size as a parameter (its
+wiring, pitch and rails follow the unit's strips); it drew 2/4, 3.5/3.5 and 5/4 with DRC clean and
+LVS matched, and draws the same core as before for 3.8/2. A trim search that reads the IM2 itself, as the architecture plans, does not need the DAC on
+its line, only the product at each code that it tries.
 
 ## Benches
 
