@@ -34,10 +34,14 @@ SPREAD_JOBS ?= 4
 spread: $(VENV)/ready layout
 	signoff sim signoff/rxfe.toml twotone --corner tt,ss_cold,ff_hot --samples 8 -j $(SPREAD_JOBS) --out build/spread
 
-# Block benches at the crossings of the supply, temperature and process ranges, outside CI
+# Block benches at the crossings of the supply, temperature and process ranges, outside CI. The
+# block benches probe devices by their schematic names, which the extraction renumbers, so they run
+# on the schematic cells. The two-tone bench runs the extracted I core, without mismatch and on
+# samples 1 and 2.
 crossings: $(VENV)/ready layout
-	signoff sim benches/crossings/rxfe.toml bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb --corner ss_cold,ss_cold_lowrc,ff_hot_low,ff_hot_highrc -j 4 --out build/crossings/blocks
+	signoff sim benches/crossings/rxfe.toml bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb --schematic --corner ss_cold,ss_cold_lowrc,ff_hot_low,ff_hot_highrc -j 4 --out build/crossings/blocks
 	signoff sim benches/crossings/rxfe.toml twotone --corner ff_hot_low -j 1 --out build/crossings/twotone
+	signoff sim benches/crossings/rxfe.toml twotone --corner ff_hot_low --samples 2 -j 2 --out build/crossings/twotone_samples
 
 dac: $(VENV)/ready layout
 	signoff sim signoff/rxfe.toml dac --corner tt
@@ -45,8 +49,9 @@ dac: $(VENV)/ready layout
 oplist: $(VENV)/ready layout
 	signoff sim signoff/rxfe.toml oplist --corner tt
 
+# On the schematic cells, since the block benches probe devices by their schematic names
 blocks: $(VENV)/ready layout
-	@set -e; for bench in bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb; do signoff sim signoff/rxfe.toml $$bench --corner tt; done
+	@set -e; for bench in bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb; do signoff sim signoff/rxfe.toml $$bench --corner tt --schematic; done
 
 # Drawn I mixer core from its Magic script
 .PHONY: layout

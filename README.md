@@ -196,35 +196,72 @@ nulls between -27 and +21 codes and the Q nulls between -25 and +19, with a perf
 reaching +38 to +58 dBm. The two fixed-seed samples therefore lie at the negative end of that
 spread.
 
-`make crossings` runs each block's shortest bench at the crossings that the sign-off corners do not
-reach, and the two-tone bench once at ff, 85 C and 1.71 V. The block benches feed each block from
-fixed ideal references, not from the held-drop currents, so their currents at these crossings move
-with nothing. The run of the block benches, made before the unit diode, the boost diodes and the
-degeneration changed and not repeated since, gave with `signoff sim` on the schematic blocks (the
-I mixer bench on the extracted core):
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+that the sign-off corners do not reach, and the two-tone bench at ff, 85 C and 1.71 V with low R and
+C. The block benches feed each block from fixed ideal references, not from the held-drop currents,
+so their currents at these crossings move with nothing, and they run on the schematic cells, because
+they probe devices by the schematic's names, which the extraction renumbers. The block rows below
+come from the target's first line, run with `signoff sim` on the circuits of this commit (the I
+mixer bench as a run of its own with the same arguments):
 
 | Block and figure | ss, -40 C, 1.71 V, high R and C | ff, 85 C, 1.71 V, low R and C | ss, -40 C, 1.71 V, low R and C | ff, 85 C, 1.89 V, high R and C |
 |---|---|---|---|---|
 | Reference settled within 1% (us) | 10 | 9.5 | 10 | 10 |
 | Reference current (uA) | 32.6 | 75.3 | 51.5 | 46.5 |
-| Held-drop output into the tail diode (uA) | 96 | 129 | 132 | 89.8 |
-| LNA gain, lowest in band (dB) | 16.4 | 15.3 | 14.7 | 17.1 |
-| LNA noise figure (dB) | 1.56 | 2.17 | 1.62 | 2.0 |
-| LNA S11 (dB) | -27 | -24.4 | -23.3 | -25 |
-| Balun gain, lowest in band (dB) | 3.73 | 2.83 | 3.1 | 3.58 |
-| Balun IIP3 at RFIN (dBm) | -2.0 | -2.7 | -3.5 | -1.4 |
-| Transconductor drain margin at 0.55 V (V) | 0.15 | 0.17 | 0.23 | 0.04 |
-| Transconductor tail margin (V) | 0.20 | 0.11 | 0.12 | 0.22 |
-| I mixer conversion gain, gates to baseband (dB) | 7.35 | 5.01 | 7.17 | 5.24 |
-| I mixer IIP3 at RFIN (dBm) | -17.6 | -16.9 | -20.4 | -14.6 |
-| I mixer IIP2 at code 0, no mismatch (dBm) | 36.0 | not finished | 36.3 | not finished |
-| I mixer IIP2 at its null code, no mismatch (dBm) | 37.5 | not finished | 35.0 | not finished |
+| Held-drop output into the tail diode (uA) | 96.0 | 128.9 | 132.5 | 89.8 |
+| Held-drop output into the DAC unit diode (uA) | 40.8 | 56.7 | 55.6 | 40.6 |
+| LNA gain, lowest in band (dB) | 16.37 | 15.29 | 14.71 | 17.05 |
+| LNA noise figure (dB) | 1.56 | 2.17 | 1.62 | 2.00 |
+| LNA S11 (dB) | -27.0 | -24.4 | -23.3 | -25.0 |
+| Balun gain, lowest in band (dB) | 3.71 | 2.81 | 3.08 | 3.56 |
+| Balun IIP3 at RFIN (dBm) | -2.16 | -2.77 | -3.57 | -1.46 |
+| Transconductor drain margin, drains held at 0.55 V (V) | 0.150 | 0.166 | 0.230 | 0.041 |
+| Transconductor tail margin (V) | 0.202 | 0.106 | 0.124 | 0.219 |
+| I mixer conversion gain, gates to baseband (dB) | 9.15 | 6.61 | 8.72 | 7.12 |
+| I mixer IIP3 at RFIN (dBm) | -18.1 | -17.4 | -20.9 | -15.2 |
+| I mixer switch margin at the LO peak (V) | 0.268 | 0.393 | 0.490 | 0.291 |
+| I mixer DAC unit margin (V) | 0.200 | 0.101 | 0.104 | 0.219 |
+| I mixer IIP2 at code 0, no mismatch (dBm) | +45.6 | +52.6 | +38.9 | +56.6 |
+| I mixer code-0 IM2 off the trim axis (deg) | 53 | 69 | 81 | 56 |
+| I mixer IIP2 at its null code, no mismatch (dBm) | +47.5 | +52.6 | +38.9 | +60.1 |
 
-The I mixer bench at the two fast crossings and the two-tone bench at ff, 85 C and 1.71 V were
-stopped before they finished, for the same reason as the spread. The I mixer bench, fed from fixed
-currents, shows less gain at the fast crossings and an IIP2 near +36 dBm that its own trim does not
-improve at the slow ones, which the front-end with its held-drop currents does not show at the
-sign-off corners. Both stay open, with `crossings`, in `signoff/pending`.
+The held-drop currents go with 1/R (132.5 uA with low R, 89.8 uA with high R), so their I·R holds,
+while the reference, which biases the LNA and the balun, goes with the process. The transconductor
+drain margin of 0.041 V at ff with 1.89 V is read with the drains held at 0.55 V; in the I mixer
+bench at that crossing the drains sit at 0.68 V and the margin is 0.167 V. The I mixer bench at tt
+(`make blocks`, its last bench) gives 8.38 dB, an IIP3 of -17.9 dBm and +49.8 dBm at code 0. In this bench, at
+every corner, the matched core's IM2 at code 0 lies 53 to 81 degrees off the trim axis and is about
+the size of the part that does not turn with the code (2.6 uV at tt, 8.7 uV at ss with low R and C), so the trim
+moves it little; at ss, -40 C, 1.71 V, low R and C that leaves +38.9 dBm. Its cause is not found. In
+the whole front-end at tt without mismatch (`make matched`, above) the schematic I core's product at
+code 0 is -113.9 dBV with its null 1.4 codes from zero, so the front-end does not show it there; the
+two-tone bench was not run at that crossing.
+
+The two-tone bench at ff, 85 C, 1.71 V, low R and C:
+
+- Without mismatch (the target's second line, run on the circuits of commit 9000323 on 2026-12-23;
+  its logs were lost with the machine it ran on, and it was not repeated), it stopped on
+  its settling check: "IM2 of q at code0 moved 2.18 dB in 20 ns". The matched Q core's product at
+  code 0 was 0.31 uV (-130.2 dBV, +65.7 dBm). The I side gave +42.4 dBm at code 0, +50.1 dBm with a
+  perfect real trim and +41.0 dBm at its picked code, +7.
+- On samples 1 and 2 (the target's third line, run on this commit's circuits), every settling
+  reading lay within 0.081 dB:
+
+| Figure, ff, 85 C, 1.71 V, low R and C | Sample 1 | Sample 2 |
+|---|---|---|
+| Conversion gain at the picked codes, lower of I and Q | 25.16 dB | 24.86 dB (under 25 dB) |
+| IIP3, lower side of I and Q | -14.4 dBm | -14.9 dBm |
+| IIP2 of I at code 0, with a perfect real trim, after trim | +30.8, +51.2, +38.5 dBm | +31.3, +42.9, +35.2 dBm |
+| IIP2 of Q at code 0, with a perfect real trim, after trim | +33.0, +42.4, +42.2 dBm | +35.9, +44.8, +45.4 dBm |
+| Picked codes, I and Q | -34, -24 | -27, -14 |
+| Baseband offset at the picked codes, I and Q | -65.2, -42.8 mV | -46.7, -26.6 mV |
+| Floor below the +40 dBm IM2 level | 46.5 dB | 46.6 dB |
+
+The gain on sample 2 misses the specification's 25 dB at this crossing (the same samples give 25.67
+to 25.98 dB at ff_hot with 1.89 V), and the I mixer after trim misses +40 dBm as it does at the
+sign-off corners. These misses, the stopped run without mismatch and the I mixer bench's +38.9 dBm at
+ss with low R and C are not mended, and stay listed under `crossings` in `signoff/pending`
+(design failures notes, Corners).
 
 ## Layout of the repository
 
@@ -258,10 +295,10 @@ the measurement code, draws the I core with Magic and then runs `signoff run` on
 | `make sim` | The two-tone bench at tt on both fixed-seed samples |
 | `make matched` | The two-tone bench at tt with mismatch off, with the I core extracted and then as its schematic |
 | `make spread` | The two-tone bench on samples 1 to 8 at each corner, outside CI |
-| `make crossings` | The block benches at the crossings of the ranges and the two-tone bench at ff, 85 C and 1.71 V, outside CI |
+| `make crossings` | The block benches at the crossings of the ranges on the schematic cells, and the two-tone bench at ff, 85 C and 1.71 V without mismatch and on samples 1 and 2, outside CI |
 | `make dac` | The DC sweep of both DACs over all 128 codes at tt |
 | `make oplist` | Vds minus Vdsat of the mixer devices at the LO crossing and peak with the tones on, at tt |
-| `make blocks` | The block benches at tt: reference, LNA, balun, transconductor, and the I mixer with ideal references |
+| `make blocks` | The block benches at tt on the schematic cells: reference, LNA, balun, transconductor, and the I mixer with ideal references |
 | `make layout` | The I core's GDS from its Magic script |
 | `make unit` | The tests of the measurement code alone |
 

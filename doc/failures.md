@@ -141,6 +141,26 @@ opens at 300 ns instead of 200 ns, and the largest move on the six points is the
 code +16, ss_cold sample 2), close to the 1 dB of the check. The stiffer unit diode came with the
 drawn core (see below).
 
+**Two-tone bench at ff, 85 C, 1.71 V, low R and C (open).** This crossing lies outside the
+sign-off corners. Without mismatch (the second line of `make crossings`, run on the circuits of
+commit 9000323) the bench stopped on its settling check: "IM2 of q at code0 moved 2.18 dB in 20 ns".
+The Q core is matched and schematic there, and its product at code 0 was 0.31 uV (-130.2 dBV, an
+untrimmed IIP2 of +65.7 dBm), over the 20 dB of floor clearance at which the check starts to
+read. Whether the move at that level is the circuit's or the run's numerical residue was not
+found. The check stays as it is, and the case stays listed. On samples 1 and 2 (the third line of the target) every
+settling reading lay within 0.081 dB, but the gain at the picked codes was 24.86 dB on sample 2,
+under the 25 dB of the specification, against 25.67 to 25.98 dB on the same samples at ff_hot with
+1.89 V. The I mixer after trim gave +35.2 and +38.5 dBm, the known miss of the sign-off rows. Not
+mended yet: the gain needs about 0.2 dB more at the low supply when fast and hot, and no change was
+tried at this crossing.
+
+**I mixer bench at +38.9 dBm without mismatch at ss, -40 C, 1.71 V, low R and C (open).** The block
+bench, fed from fixed currents, leaves 8.8 uV of IM2 at code 0 there on a matched core, 81 degrees
+off the trim axis, so no code improves it (the other three crossings give +45.6 to +56.6 dBm at code
+0). The part that does not turn with the code, half the sum of the products at +16 and -16, is
+8.7 uV, the same as the code-0 product. The cause is not found, and the two-tone bench was not run
+at this crossing.
+
 ## Integration
 
 **Code-dependent drift in the two-tone window.** The circuit starts from the operating point with
@@ -266,3 +286,10 @@ mixer, with the two windows 7.5 dB apart. The windows now run from 180 to 280 ns
 At tt (mixer_tb under `signoff sim`, schematic, no mismatch) the mixer then gives 0.91 uV at code 0
 (IIP2 +57.6 dBm), windows within 1.8 dB, and 2.03 uV per code, 1.3 degrees off the axis of the
 code-0 product.
+
+**Mixer block bench void on the extracted core.** At the crossings the I mixer bench printed
+`no such device or model name m.xdut.xcore.xcore.xmbp...` for the boost, unit and switch probes of
+its operating point and of its switch margin, and any ngspice error voids a run. The extraction
+renumbers the core's devices, so those probes exist only in the schematic. The block benches now
+run on the schematic cells in `make blocks` and `make crossings`; the two-tone bench keeps the
+extracted core.
