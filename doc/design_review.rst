@@ -143,7 +143,8 @@ mirror), before it was built. A row says "open" where its run does not exist yet
      - serious
      - The mixer stack runs on the held-drop current, so the switches keep their operating point
        over the corners, and the DAC has 7 bits of 1 uA units. The slope read through codes 0 and
-       +16 lies between -116.7 and -122.1 dBV per code at every corner on both fixed-seed samples.
+       +16 lies between -119.1 and -127.1 dBV per code at every corner on both fixed-seed samples
+       (the sign-off run in the README's results).
      - Own rows iip2_i_worstcode and iip2_q_worstcode (the real-trim residual with half a code
        step, at least +40 dBm) at every corner and sample, and ``make spread`` (eight samples a
        corner, outside CI).
@@ -173,8 +174,9 @@ mirror), before it was built. A row says "open" where its run does not exist yet
      - At ss_cold 31 codes reached only 18 to 27 uV of IM2, so parts with a code-0 IIP2 under about
        +27 dBm could not be nulled.
      - serious
-     - 7-bit DAC (codes -64 to +63). The nulls of the fixed-seed samples lie between -3 and +23
-       codes at every corner.
+     - 7-bit DAC (codes -64 to +63). The nulls of the fixed-seed samples lie between -40 and -13
+       codes at every corner (the sign-off run in the README's results), 23.7 codes or more from the
+       ends.
      - Own rows null_margin_i and null_margin_q (at least 8 codes from either end) at every corner
        and sample, and ``make spread``.
    * - L5

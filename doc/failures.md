@@ -158,7 +158,12 @@ tried at this crossing.
 bench, fed from fixed currents, leaves 8.8 uV of IM2 at code 0 there on a matched core, 81 degrees
 off the trim axis, so no code improves it (the other three crossings give +45.6 to +56.6 dBm at code
 0). The part that does not turn with the code, half the sum of the products at +16 and -16, is
-8.7 uV, the same as the code-0 product. The cause is not found, and the two-tone bench was not run
+8.7 uV, the same as the code-0 product. It is not the transient's numerical residue: code 0 alone
+with the time step at 10, 5 and 2.5 ps gave 8.8, 6.0 and 6.7 uV, the part in quadrature to the trim
+-7.9, -5.9 and -6.2 uV. With the DAC units starved (IBD at 1 nA) it stays at 4.8 uV (10 ps) and
+4.6 uV (2.5 ps), nearly all in quadrature, so the DAC adds part of it and the rest comes from a cause
+not yet found in the matched quad, transconductor, load or LO bias. These single-transient runs
+used copies of the crossing's deck with that one change each, and are not kept in the repository. The two-tone bench was not run
 at this crossing.
 
 ## Integration
