@@ -8,7 +8,8 @@ R10 come from the first review and C1 to C3 from a second reading of the archite
 requirements. L1 to L8 come from a review of the first landing, in which the whole path was run at
 every corner and on further mismatch samples. F1 to F5 come from the review of the revised bias and
 trim plan that answered L1 to L4 (held-drop reference, long degenerated boost sources, larger tail
-mirror), before it was built. A row says "open" where its run does not exist yet.
+mirror), before it was built. M1 comes from the crossings runs of the drawn-core landing. A row
+says "open" where its run does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +244,14 @@ mirror), before it was built. A row says "open" where its run does not exist yet
      - minor
      - Kept, because the stack keeps its margins there. Written down in the design failures.
      - The headroom rows at ss_cold (1.71 V).
+   * - M1
+     - With the tones at LO+30 and LO+40 MHz, the fifth-order product 3·f1 - 2·f2 lies at LO+10 MHz
+       and comes down onto the 10 MHz IM2 bin. On the front-end at tt without mismatch it is about
+       2.6 uV on I against 1.0 uV of IM2, and 7.0 uV is the level of an IIP2 of +40 dBm, so it
+       bounds the I side near +48 dBm after any trim and adds to the residual that no code removes.
+     - serious
+     - None yet. The tone plan is the specification's and stays; the product comes from the
+       odd-order linearity of the path; the mixer block bench shows it from the transconductor and
+       the core alone.
+     - Open: found in the crossings work by halving the tones on copies of the mixer and two-tone
+       decks (design failures notes, Drawn I core); no bench separates the two products yet.

@@ -63,7 +63,11 @@ the specification's, rows marked "own" are the project's, and every row that is 
 The IIP2 after trim misses on the two fixed-seed samples, and so do the own rows that bound what a
 real trim can reach. On these draws the nulls lie 12 to 40 codes below zero, where the IM2 moves
 faster per code than between codes 0 and +16, so the pick overshoots, and a part of the IM2 lies in
-quadrature to the trim, which no code removes (design failures notes, Drawn I core). The slope per
+quadrature to the trim, which no code removes (design failures notes, Drawn I core). Part of
+that residual is the fifth-order product 3·f1 - 2·f2 of the tones, which the specification's tone
+plan puts at LO+10 MHz and so on the IM2 bin: about 2.6 uV on I at tt without mismatch, against
+the 7.0 uV that an IIP2 of +40 dBm leaves, found by halving the tones on a copy of the code-0 deck
+(same notes). The slope per
 code lay between -119.1 and -127.1 dBV at every corner and sample, the baseband offset at the picked
 codes between -77.7 and -22.0 mV, and every settling reading of the two-tone bench within 0.15 dB.
 

@@ -243,6 +243,24 @@ in place, because no device was added. The picked-code gain is then 25.67 dB at 
 from +35.3 to +31.9 dBm (I of ff_hot sample 2, +36.9 dBm there before). The gain row is a limit of
 the specification and the IIP2 rows miss either way, so the change is kept.
 
+**A fifth-order product of the tones lies on the IM2 bin (open).** With the tones at LO+30 and
+LO+40 MHz, the fifth-order product 3·f1 - 2·f2 falls at LO+10 MHz and comes down to 10 MHz, the
+bin that the two-tone bench reads as IM2; no trim code moves it. In the I mixer bench at ss, -40 C,
+1.71 V, low R and C with mismatch off and the whole DAC removed, the 10 MHz product was 5.6 uV with
+tones of 30 mV at the source (28.5 mV at the gates) and 0.37 uV with
+15 mV, 23.5 dB down for 6 dB, against 12 dB for IM2
+and 30 dB for a fifth-order product. On the whole front-end at tt with mismatch off and both codes
+at 0 (the two-tone bench's code-0 deck with the tones at -40 and -46 dBm), the I output gave 3.28
+and 0.30 uV and the Q output 0.91 and 0.17 uV. Split as A² and A⁵ terms, that is 1.0 uV of IM2 and
+2.6 uV of fifth order on I, and 0.66 and 0.53 uV on Q; the two outputs share the fifth-order
+product by its phase against their LO. Against the 7.0 uV that an IIP2 of +40 dBm leaves there,
+2.6 uV alone bounds the I side near +48 dBm after any trim, and it is part of the residual in
+quadrature to the trim that keeps the IIP2 rows under +40 dBm on the fixed seeds (about 6.6 uV
+on tt sample 1, I). These runs used copies of the two decks with those changes only and are not
+kept in the repository. Nothing is mended yet: the product comes from the odd-order linearity of
+the path, which the mixer block bench shows in the transconductor and the core alone, and that is
+the next place to work for the IIP2 rows.
+
 **DAC step off its line by more than half a step on some samples (open).** On the draws of the
 7-bit core the Q DAC's difference departs up to 0.68 steps from its end-point line (ss_cold sample
 5, 2 of 30 samples over 0.5), the I side at most 0.39. The departure sits at the step from code -1
