@@ -193,12 +193,41 @@ moving 0.91 and 0.97 dB in 20 ns, close to the 1 dB of the check.
 
 ## Spread and crossings
 
-`make spread` runs the two-tone bench on samples 1 to 8 at each corner. It has not been run on this
-design, so no spread over eight samples is recorded. Short runs of seeds 1 and 3 to 8 at tt (codes
-0 and +16 only, 220 ns, read from a window at 110 ns, before the degeneration change) put the I
-nulls between -27 and +21 codes and the Q nulls between -25 and +19, with a perfect real trim
-reaching +38 to +58 dBm. The two fixed-seed samples therefore lie at the negative end of that
-spread.
+`make spread` runs the two-tone bench on samples 1 to 8 at each corner, with the I core extracted.
+Its run on the circuits of commit 3297889 (unchanged since 9c37d50), on 2026-12-23, gave the table
+below. The ff_hot corner ran as the same command for that corner alone, beside the target. Samples
+5 to 8 of ss_cold and 5 and 6 of ff_hot were stopped partway and were run again with the bench's own
+command, `python3 benches/twotone.py`, in the run folders that signoff had written for them (same
+header, netlist and seed). Samples 1 and 2 repeat the sign-off run's figures exactly. A range gives
+the lowest and the highest of the eight samples, and "under" counts the samples under +40 dBm.
+
+| Figure, samples 1 to 8 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IIP2 of I at code 0 | +27.7 to +49.1 dBm | +28.8 to +52.0 dBm | +30.5 to +47.2 dBm |
+| IIP2 of Q at code 0 | +29.7 to +53.1 dBm | +30.7 to +56.5 dBm | +32.4 to +57.9 dBm |
+| IIP2 of I that a perfect real trim reaches | +40.1 to +68.4 dBm | +41.9 to +58.3 dBm | +37.4 to +48.2 dBm, 2 under |
+| IIP2 of Q that a perfect real trim reaches | +36.6 to +61.5 dBm, 4 under | +42.8 to +56.9 dBm | +37.2 to +59.3 dBm, 3 under |
+| IIP2 of I after trim | +34.1 to +50.4 dBm, 2 under | +42.4 to +50.7 dBm | +31.9 to +48.3 dBm, 4 under |
+| IIP2 of Q after trim | +36.6 to +58.6 dBm, 4 under | +42.6 to +56.4 dBm | +37.3 to +62.1 dBm, 4 under |
+| Parts with I and Q both at +40 dBm or more after trim | 3 of 8 | 8 of 8 | 3 of 8 |
+| Null of I | -40.3 to +21.0 codes | -24.6 to +13.6 codes | -36.3 to +29.7 codes |
+| Null of Q | -25.6 to +20.1 codes | -19.0 to +20.3 codes | -28.4 to +16.3 codes |
+| Null from the nearer end of the range, I and Q | 23.7 and 38.4 codes or more | 39.4 and 42.7 codes or more | 27.7 and 35.6 codes or more |
+| IM2 slope per code, I | -123.4 to -120.6 dBV | -121.2 to -118.6 dBV | -126.7 to -122.1 dBV |
+| IM2 slope per code, Q | -122.2 to -118.1 dBV | -122.1 to -119.1 dBV | -127.1 to -120.4 dBV |
+| Conversion gain at the picked codes | 26.12 to 26.87 dB | 25.03 to 26.49 dB | 25.14 to 25.98 dB |
+| IIP3, lower side of I and Q | -16.9 to -16.1 dBm | -15.9 to -14.7 dBm | -15.5 to -15.0 dBm |
+| Baseband offset at the picked codes, I | -77.7 to +36.7 mV | -38.8 to +18.6 mV | -74.2 to +60.4 mV |
+| Baseband offset at the picked codes, Q | -46.2 to +37.3 mV | -35.8 to +33.8 mV | -54.7 to +31.8 mV |
+| Floor below the +40 dBm IM2 level | 44.7 to 45.0 dB | 42.4 to 43.8 dB | 46.6 to 46.8 dB |
+| Largest settling move in 20 ns | 0.64 dB | 0.42 dB | 0.52 dB |
+
+Every point passed its settling check. The IIP2 after trim misses +40 dBm on 10 of the 24 parts
+(none at ss_cold), and the worst sample gives +31.9 dBm against the +45 dBm aimed at. At tt and
+ff_hot a perfect real trim already falls under +40 dBm on up to four parts, so these misses are set
+by the part of the IM2 in quadrature to the trim, including the fifth-order product named under
+Results, more than by the code step. The misses stand with the IIP2 rows in `signoff/pending`. Each
+point took 1132 to 2158 s of wall time with six to nine points sharing the eight cores.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 that the sign-off corners do not reach, and the two-tone bench at ff, 85 C and 1.71 V with low R and
@@ -318,4 +347,8 @@ two-tone points took 2108 to 2429 s of wall time each, the spec check of the fro
 the whole `.ci/run` 3260 s (54 minutes), against 30 minutes aimed at. That aim is missed, and the
 two-tone bench may run 75 minutes. The core's own configuration (DRC, LVS, extraction, its DAC row
 and the planted layout fault) takes under a minute. The block benches are listed in the sign-off
-configuration but judge no row, so `signoff run` names them and does not run them.
+configuration but judge no row, so `signoff run` names them and does not run them. A later clean
+run of the same `.ci/run` on commit 9000323 took 3845 s while the spread and the crossings shared
+the machine, with the same figures. Outside CI, a point of `make spread` took 1132 to 2158 s of wall
+time with six to nine points sharing the cores, the I mixer block bench about 6 CPU minutes for its
+four transients on the schematic core, and the other block benches under a minute each.

@@ -130,7 +130,7 @@ read +28.8 to +35 dBm on samples 1 and 2, against +38.4 to +53.4 dBm before. Two
 not bring it back: the degeneration at 250 ohm again (+30.3 to +37.1 dBm) and the old short boost
 sources (+31.9 to +46.1 dBm). The mismatch draws follow the order of the devices in the netlist,
 which the new bias and boost devices changed, so the fixed seeds now draw other parts. The
-spread over eight samples (`make spread`) gives the distribution.
+spread over eight samples (`make spread`, README, Spread and crossings) gives the distribution.
 
 **Settling check failed on the fixed seeds.** With the 7-bit DAC the two-tone bench stopped on four
 of six points because an IM2 bin moved by 1.19 to 2.08 dB in 20 ns (Q at code 0 on ss_cold and tt
