@@ -23,7 +23,8 @@ bias: beta multiplier with start-up (LNA, balun), held-drop branch V(NN)/R (mixe
 ## Results
 
 Every figure in the table comes from one `.ci/run` on a clean clone of commit 9c37d50, which ran
-`signoff run` on both configurations. Every row of the front-end simulates the I core as Magic's
+`signoff run` on both configurations; a later clean run on commit 9000323, with the same circuits,
+gave the same figures. Every row of the front-end simulates the I core as Magic's
 C-only extraction of the drawn layout and the Q core as its schematic with wire estimates taken from
 that extraction (signoff labels these rows "schematic", because the configuration is of kind
 models). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff,
@@ -350,5 +351,5 @@ and the planted layout fault) takes under a minute. The block benches are listed
 configuration but judge no row, so `signoff run` names them and does not run them. A later clean
 run of the same `.ci/run` on commit 9000323 took 3845 s while the spread and the crossings shared
 the machine, with the same figures. Outside CI, a point of `make spread` took 1132 to 2158 s of wall
-time with six to nine points sharing the cores, the I mixer block bench about 6 CPU minutes for its
+time with six to nine points sharing the cores, the I mixer block bench 5 to 6 CPU minutes for its
 four transients on the schematic core, and the other block benches under a minute each.
