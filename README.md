@@ -267,11 +267,12 @@ bench at that crossing the drains sit at 0.68 V and the margin is 0.167 V. The I
 every corner, the matched core's IM2 at code 0 lies 53 to 81 degrees off the trim axis and is about
 the size of the part that does not turn with the code (2.6 uV at tt, 8.7 uV at ss with low R and C), so the trim
 moves it little; at ss, -40 C, 1.71 V, low R and C that leaves +38.9 dBm. Runs of code 0 alone
-with a finer time step and with the DAC units starved show that it is not numerical and that the
-DAC adds only part of it (design failures notes, Corners); its cause is not found. In
-the whole front-end at tt without mismatch (`make matched`, above) the schematic I core's product at
-code 0 is -113.9 dBV with its null 1.4 codes from zero, so the front-end does not show it there; the
-two-tone bench was not run at that crossing.
+with a finer time step, with the DAC units starved and with the DAC removed show that it is not
+numerical and that the DAC adds only part of it; with the DAC removed, halving the tones took it
+down by 23.5 dB, so most of it is the fifth-order product 3·f1 - 2·f2 that falls on the IM2 bin
+(Results; design failures notes, Corners and Drawn I core). The whole front-end shows the same
+product, about 2.6 uV on I at tt without mismatch; the two-tone bench was not run at that
+crossing.
 
 The two-tone bench at ff, 85 C, 1.71 V, low R and C:
 

@@ -161,9 +161,11 @@ off the trim axis, so no code improves it (the other three crossings give +45.6 
 8.7 uV, the same as the code-0 product. It is not the transient's numerical residue: code 0 alone
 with the time step at 10, 5 and 2.5 ps gave 8.8, 6.0 and 6.7 uV, the part in quadrature to the trim
 -7.9, -5.9 and -6.2 uV. With the DAC units starved (IBD at 1 nA) it stays at 4.8 uV (10 ps) and
-4.6 uV (2.5 ps), nearly all in quadrature, so the DAC adds part of it and the rest comes from a cause
-not yet found in the matched quad, transconductor, load or LO bias. These single-transient runs
-used copies of the crossing's deck with that one change each, and are not kept in the repository. The two-tone bench was not run
+4.6 uV (2.5 ps), nearly all in quadrature; with the fixed unit also removed it gave 4.8 uV, and with the whole
+DAC array removed 5.6 uV, so the DAC adds only part of it. With the DAC removed, halving the tones took the
+product from 5.6 to 0.37 uV, 23.5 dB for 6 dB: most of it is the tones' fifth-order product, which
+falls on the IM2 bin (Drawn I core, below). These single-transient runs
+used copies of the crossing's deck with those changes only, and are not kept in the repository. The two-tone bench was not run
 at this crossing.
 
 ## Integration
