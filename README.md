@@ -23,8 +23,8 @@ bias: beta multiplier with start-up (LNA, balun), held-drop branch V(NN)/R (mixe
 ## Results
 
 Every figure in the table comes from one `.ci/run` on a clean clone of commit 9c37d50, which ran
-`signoff run` on both configurations; a later clean run on commit 9000323, with the same circuits,
-gave the same figures. Every row of the front-end simulates the I core as Magic's
+`signoff run` on both configurations; later clean runs on commits 9000323 and c88f0a7, with the same
+circuits, gave the same figures. Every row of the front-end simulates the I core as Magic's
 C-only extraction of the drawn layout and the Q core as its schematic with wire estimates taken from
 that extraction (signoff labels these rows "schematic", because the configuration is of kind
 models). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff,
@@ -341,15 +341,18 @@ the measurement code, draws the I core with Magic and then runs `signoff run` on
 
 ## CPU time
 
-Measured on this machine, one thread per ngspice run, in the `.ci/run` above. One two-tone
-transient (420 ns, with the extracted I core and the KLU solver) took 593 to 732 CPU seconds with
-twelve runs sharing eight cores, against about 5.4 minutes on the schematic core before the layout
-key was set. The extraction holds 605 transistors where the core's schematic has about 210. The six
-two-tone points took 2108 to 2429 s of wall time each, the spec check of the front-end 2906 s, and
-the whole `.ci/run` 3260 s (54 minutes), against 30 minutes aimed at. That aim is missed, and the
-two-tone bench may run 75 minutes. The core's own configuration (DRC, LVS, extraction, its DAC row
-and the planted layout fault) takes under a minute. The block benches are listed in the sign-off
-configuration but judge no row, so `signoff run` names them and does not run them. A later clean
+Measured on this machine, one thread per ngspice run, in the `.ci/run` of commit c88f0a7 on a clean
+clone with an empty HOME, with nothing else running. Its figures are the same as those in the
+results table. Wall time of each run of a bench, with the runs of all benches sharing the eight
+cores: two-tone 1666 to 1791 s a point (each of its four transients 504 to 533 CPU s, with the
+extracted I core and the KLU solver), function 407 to 429 s, oplist 136 to 221 s, iref 46 to 65 s,
+dac 34 to 195 s, ac 3 to 10 s, held_loop under a second. The spec check of the front-end took
+2266 s, its faults 289 s, and the whole `.ci/run` 2578 s (43 minutes), against 30 minutes aimed at.
+That aim is missed, because the extracted core holds 605 transistors where its schematic has about
+210 and a two-tone transient on the schematic core took about 5.4 minutes. The core's own
+configuration (DRC, LVS, extraction, its DAC row and the planted layout fault) takes under a
+minute. The block benches are listed in the sign-off configuration but judge no row, so `signoff
+run` names them and does not run them. The run of commit 9c37d50 took 3260 s alone. A later clean
 run of the same `.ci/run` on commit 9000323 took 3845 s while the spread and the crossings shared
 the machine, with the same figures. Outside CI, a point of `make spread` took 1132 to 2158 s of wall
 time with six to nine points sharing the cores, the I mixer block bench 5 to 6 CPU minutes for its
