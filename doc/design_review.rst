@@ -248,7 +248,8 @@ says "open" where its run does not exist yet.
      - With the tones at LO+30 and LO+40 MHz, the fifth-order product 3·f1 - 2·f2 lies at LO+10 MHz
        and comes down onto the 10 MHz IM2 bin. On the front-end at tt without mismatch it is about
        2.6 uV on I against 1.0 uV of IM2, and 7.0 uV is the level of an IIP2 of +40 dBm, so it
-       bounds the I side near +48 dBm after any trim and adds to the residual that no code removes.
+       would alone hold the I side near +48 dBm where it lies across the trim axis, and its part
+       across the axis adds to the residual that no code removes.
      - serious
      - None yet. The tone plan is the specification's and stays; the product comes from the
        odd-order linearity of the path; the mixer block bench shows it from the transconductor and

@@ -256,7 +256,8 @@ at 0 (the two-tone bench's code-0 deck with the tones at -40 and -46 dBm), the I
 and 0.30 uV and the Q output 0.91 and 0.17 uV. Split as A² and A⁵ terms, that is 1.0 uV of IM2 and
 2.6 uV of fifth order on I, and 0.66 and 0.53 uV on Q; the two outputs share the fifth-order
 product by its phase against their LO. Against the 7.0 uV that an IIP2 of +40 dBm leaves there,
-2.6 uV alone bounds the I side near +48 dBm after any trim, and it is part of the residual in
+2.6 uV would alone hold the I side near +48 dBm where it lies across the trim axis (the code
+cancels only its part along the axis, and only at this tone level), and it is part of the residual in
 quadrature to the trim that keeps the IIP2 rows under +40 dBm on the fixed seeds (about 6.6 uV
 on tt sample 1, I). These runs used copies of the two decks with those changes only and are not
 kept in the repository. Nothing is mended yet: the product comes from the odd-order linearity of
