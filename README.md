@@ -195,7 +195,7 @@ moving 0.91 and 0.97 dB in 20 ns, close to the 1 dB of the check.
 ## Spread and crossings
 
 `make spread` runs the two-tone bench on samples 1 to 8 at each corner, with the I core extracted.
-Its run on the circuits of commit 3297889 (unchanged since 9c37d50), on 2026-12-23, gave the table
+Its run on 2026-12-23, on the circuits unchanged since commit 9c37d50, gave the table
 below. The ff_hot corner ran as the same command for that corner alone, beside the target. Samples
 5 to 8 of ss_cold and 5 and 6 of ff_hot were stopped partway and were run again with the bench's own
 command, `python3 benches/twotone.py`, in the run folders that signoff had written for them (same
@@ -235,8 +235,8 @@ that the sign-off corners do not reach, and the two-tone bench at ff, 85 C and 1
 C. The block benches feed each block from fixed ideal references, not from the held-drop currents,
 so their currents at these crossings move with nothing, and they run on the schematic cells, because
 they probe devices by the schematic's names, which the extraction renumbers. The block rows below
-come from the target's first line, run with `signoff sim` on the circuits of this commit (the I
-mixer bench as a run of its own with the same arguments):
+come from the target's first line, run with `signoff sim` on 2026-12-23 on the circuits unchanged
+since commit 9c37d50 (the I mixer bench as a run of its own with the same arguments):
 
 | Block and figure | ss, -40 C, 1.71 V, high R and C | ff, 85 C, 1.71 V, low R and C | ss, -40 C, 1.71 V, low R and C | ff, 85 C, 1.89 V, high R and C |
 |---|---|---|---|---|
@@ -281,7 +281,7 @@ The two-tone bench at ff, 85 C, 1.71 V, low R and C:
   its settling check: "IM2 of q at code0 moved 2.18 dB in 20 ns". The matched Q core's product at
   code 0 was 0.31 uV (-130.2 dBV, +65.7 dBm). The I side gave +42.4 dBm at code 0, +50.1 dBm with a
   perfect real trim and +41.0 dBm at its picked code, +7.
-- On samples 1 and 2 (the target's third line, run on this commit's circuits), every settling
+- On samples 1 and 2 (the target's third line, run on 2026-12-23 on the same circuits), every settling
   reading lay within 0.081 dB:
 
 | Figure, ff, 85 C, 1.71 V, low R and C | Sample 1 | Sample 2 |
