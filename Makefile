@@ -1,4 +1,5 @@
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The crossings configuration holds one gain row that CI judges too
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml)) benches/crossings/crossings.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
@@ -39,9 +40,9 @@ spread: $(VENV)/ready layout
 # on the schematic cells. The two-tone bench runs the extracted I core, without mismatch and on
 # samples 1 and 2.
 crossings: $(VENV)/ready layout
-	signoff sim benches/crossings/rxfe.toml bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb --schematic --corner ss_cold,ss_cold_lowrc,ff_hot_low,ff_hot_highrc -j 4 --out build/crossings/blocks
-	signoff sim benches/crossings/rxfe.toml twotone --corner ff_hot_low -j 1 --out build/crossings/twotone
-	signoff sim benches/crossings/rxfe.toml twotone --corner ff_hot_low --samples 2 -j 2 --out build/crossings/twotone_samples
+	signoff sim benches/crossings/crossings.toml bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb --schematic --corner ss_cold,ss_cold_lowrc,ff_hot_low,ff_hot_highrc -j 4 --out build/crossings/blocks
+	signoff sim benches/crossings/crossings.toml twotone --corner ff_hot_low -j 1 --out build/crossings/twotone
+	signoff sim benches/crossings/crossings.toml twotone --corner ff_hot_low --samples 2 -j 2 --out build/crossings/twotone_samples
 
 dac: $(VENV)/ready layout
 	signoff sim signoff/rxfe.toml dac --corner tt

@@ -325,7 +325,8 @@ The test command is
 
 It builds its own Python environment in `build/venv` (numpy and pytest from PyPI), runs the tests of
 the measurement code, draws the I core with Magic and then runs `signoff run` on each configuration in
-`signoff/`. `.ci/run` installs the system packages and calls it. Other targets:
+`signoff/` and on the crossings configuration in `benches/crossings/`, whose one row is the gain at
+ff, 85 C and 1.71 V with low and with high R and C. `.ci/run` installs the system packages and calls it. Other targets:
 
 | Target | What it runs |
 |---|---|
