@@ -37,10 +37,11 @@ spread: $(VENV)/ready layout
 
 # Block benches at the crossings of the supply, temperature and process ranges, outside CI. The
 # block benches probe devices by their schematic names, which the extraction renumbers, so they run
-# on the schematic cells. The two-tone bench runs the extracted I core, without mismatch and on
-# samples 1 and 2.
+# on the schematic cells. The headroom list reads the Q mixer on the held-drop bias, and the
+# two-tone bench runs the extracted I core, without mismatch and on samples 1 and 2.
 crossings: $(VENV)/ready layout
-	signoff sim benches/crossings/crossings.toml bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb --schematic --corner ss_cold,ss_cold_lowrc,ff_hot_low,ff_hot_highrc -j 4 --out build/crossings/blocks
+	signoff sim benches/crossings/crossings.toml bias_tb lna_tb balun_tb mixer_gm_tb mixer_tb --schematic --corner ss_cold,ss_cold_lowrc,ff_hot_low,ff_hot_highrc,ff_hot_low_highrc -j 4 --out build/crossings/blocks
+	signoff sim benches/crossings/crossings.toml oplist --corner ss_cold_lowrc,ff_hot_low,ff_hot_highrc,ff_hot_low_highrc --samples 2 -j 4 --out build/crossings/oplist
 	signoff sim benches/crossings/crossings.toml twotone --corner ff_hot_low -j 1 --out build/crossings/twotone
 	signoff sim benches/crossings/crossings.toml twotone --corner ff_hot_low --samples 2 -j 2 --out build/crossings/twotone_samples
 

@@ -45,7 +45,9 @@ echo "lna_out_v = $&lna_out_v"
 let iref_ua = 1e6*@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let gm_gate_v = v(xdut.balun_p)
 let lo_gate_cm_v = v(xdut.xmixer_q.gate_p)
+let nn_v = v(xdut.xbias.nn)
 echo "iref_ua = $&iref_ua"
+echo "nn_v = $&nn_v"
 echo "gm_gate_v = $&gm_gate_v"
 echo "lo_gate_cm_v = $&lo_gate_cm_v"
 

@@ -3,8 +3,10 @@
 
 * held-drop branch
 * The mixer stack and its replicas sit on res_high_po, so they take V(NN)/R rather than the
-* constant-gm current. V(NN) is the Vgs of XMref at 50 uA and stays within 0.77 to 0.80 V over
-* the corners, because its threshold and its constant-gm overdrive move in opposite directions.
+* constant-gm current. V(NN) is the Vgs of XMref at 50 uA. It stays within 0.77 to 0.80 V where
+* slow devices meet high R and fast devices low R, because its threshold and its constant-gm
+* overdrive then move in opposite directions. With the passives crossed both move together, and
+* V(NN) spans 0.73 V (fast, 85 C, high R) to 0.81 V (slow, -40 C, low R).
 XMha HA NP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 * same as XMpd: 50 uA into the level stack
 XMhx HA HA HB VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8

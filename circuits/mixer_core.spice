@@ -9,43 +9,44 @@ XMQ3 BBN LOP DN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42
 XMQ4 BBP LON DN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * current boost
-* Each side is 14 copies of the diode and its resistor, so the ratio holds by construction and the
-* 0.175 V across each resistor sets the match rather than the threshold.
+* Each side is 14 copies of the diode and its resistor, so the ratio holds by construction.
+* The units are kept narrow because their drain junction and overlap load the transconductor
+* drains, where the RF current splits between the switches and that capacitance.
 * The diode is two copies at 100 uA, so the IB node settles in about 20 ns after the LO starts.
-XMBD0 IB IB SBD0 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16 $ L 1 um: six times minimum, Vsg still leaves the IB pin near 0.25 V at 1.71 V
-XMBD1 IB IB SBD1 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=83.16 ps=83.16
-XRBD0 VDD SBD0 VSS sky130_fd_pr__res_high_po w=1 l=10.5 $ 3.5 kohm: 0.175 V at 50 uA
-XRBD1 VDD SBD1 VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XMBP DP IB SBP VDD sky130_fd_pr__pfet_01v8 w=560 l=1 nf=56 ad=162.4 as=162.4 pd=1165.6 ps=1165.6 $ 14 diode copies: 0.7 mA
-XMBN DN IB SBN VDD sky130_fd_pr__pfet_01v8 w=560 l=1 nf=56 ad=162.4 as=162.4 pd=1165.6 ps=1165.6
-XRBP0 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP1 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP2 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP3 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP4 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP5 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP6 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP7 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP8 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP9 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP10 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP11 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP12 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBP13 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN0 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN1 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN2 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN3 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN4 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN5 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN6 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN7 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN8 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN9 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN10 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN11 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN12 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
-XRBN13 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=10.5
+XMBD0 IB IB SBD0 VDD sky130_fd_pr__pfet_01v8 w=30 l=1 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16 $ 30/1: long for matching, narrow for the drain capacitance
+XMBD1 IB IB SBD1 VDD sky130_fd_pr__pfet_01v8 w=30 l=1 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XRBD0 VDD SBD0 VSS sky130_fd_pr__res_high_po w=1 l=9 $ 3.0 kohm: 0.15 V at 50 uA, which keeps the IB pin near 0.2 V at ss, -40 C, 1.71 V
+XRBD1 VDD SBD1 VSS sky130_fd_pr__res_high_po w=1 l=9
+XMBP DP IB SBP VDD sky130_fd_pr__pfet_01v8 w=420 l=1 nf=56 ad=121.8 as=121.8 pd=885.6 ps=885.6 $ 14 diode copies: 0.7 mA
+XMBN DN IB SBN VDD sky130_fd_pr__pfet_01v8 w=420 l=1 nf=56 ad=121.8 as=121.8 pd=885.6 ps=885.6
+XRBP0 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP1 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP2 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP3 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP4 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP5 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP6 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP7 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP8 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP9 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP10 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP11 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP12 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBP13 VDD SBP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN0 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN1 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN2 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN3 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN4 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN5 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN6 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN7 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN8 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN9 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN10 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN11 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN12 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRBN13 VDD SBN VSS sky130_fd_pr__res_high_po w=1 l=9
 
 * trim code inverters
 XMIP0 TB0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

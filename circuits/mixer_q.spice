@@ -6,8 +6,8 @@ xload VDD BBP BBN mixer_load
 xlo VDD VSS LOP LON gate_p gate_n IB_LO lo_bias
 
 * core wire estimates, from the extraction of the drawn I core
-Cwire_drain_p drain_p VSS 136f
-Cwire_drain_n drain_n VSS 136f
+Cwire_drain_p drain_p VSS 122f
+Cwire_drain_n drain_n VSS 122f
 Cwire_gate_p gate_p VSS 18f
 Cwire_gate_n gate_n VSS 18f
 Cwire_bbp BBP VSS 86f

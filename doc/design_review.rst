@@ -8,7 +8,7 @@ R10 come from the first review and C1 to C3 from a second reading of the archite
 requirements. L1 to L8 come from a review of the first landing, in which the whole path was run at
 every corner and on further mismatch samples. F1 to F5 come from the review of the revised bias and
 trim plan that answered L1 to L4 (held-drop reference, long degenerated boost sources, larger tail
-mirror), before it was built. M1 comes from the crossings runs of the drawn-core landing. A row
+mirror), before it was built. M1 and M2 come from the crossings runs of the drawn core. A row
 says "open" where its run does not exist yet.
 
 .. list-table::
@@ -256,3 +256,9 @@ says "open" where its run does not exist yet.
        the core alone.
      - Open: found in the crossings work by halving the tones on copies of the mixer and two-tone
        decks (design failures notes, Drawn I core); no bench separates the two products yet.
+   * - M2
+     - At ff, 85 C, 1.71 V with high R and C the mixer currents fall with 1/R and V(NN), and the
+       gain was 24.5 dB.
+     - moderate
+     - Narrower boost units, 1.57 kohm loads.
+     - crossings:function_crossing in ``make test``.

@@ -4,11 +4,11 @@
 # sizes
 set quad_w   20      ;# each switch, drawn as four single-finger pieces
 set quad_l   0.15
-set boost_w  40      ;# each diode, and each of the 14 units of a boost source
+set boost_w  30      ;# each diode, and each of the 14 units of a boost source
 set boost_nf 4
 set boost_l  1
 set res_w    1
-set res_l    10.5
+set res_l    9
 set unit_w   3.8     ;# DAC unit
 set unit_l   2
 set steer_w  0.5     ;# steering and twin switches of bit 0, doubling with each bit
@@ -134,9 +134,13 @@ set invp_cell  [device pfet_01v8 w $inv_wp l $inv_l nf 1]
 set cap_cell   [device cap_mim_m3_1 w $cap_w l $cap_l]
 
 # Boost sources and their degeneration
+# The row keeps the height of 10 um fingers over 10.5 um resistors, and each device sits on the
+# bottom edge of its place. The devices above then keep their places, and Magic extracts every
+# device in the same order, which is the order the fixed-seed mismatch draws follow.
+set row_base [expr {1.8 + (10.5 - 0.16) + 4.26 + 2.3}]
 set res_half [expr {($res_l - 0.16) / 2.0}]    ;# resistor body, without the contact heads
 set res_y    [expr {1.8 + $res_half + 2.13}]
-set boost_y  [expr {$res_y + $res_half + 2.13 + 2.3 + $boost_wf / 2.0}]
+set boost_y  [expr {$row_base + $boost_wf / 2.0}]
 set boost_hp [half_pitch $boost_l $boost_nf]
 set boost_dx [expr {2 * $boost_nf * $boost_hp + 0.84}]
 set boost_x0 [expr {3.0 + $boost_dx / 2.0}]
@@ -146,11 +150,11 @@ set boost_x1 [expr {$boost_x0 + ($nboost - 1) * $boost_dx}]
 set top_edge [expr {$boost_y + $boost_wf / 2.0}]
 set bot_edge [expr {$boost_y - $boost_wf / 2.0}]
 set ib_y     [expr {$top_edge + 0.32}]
-set boost_tap_y [expr {$top_edge + 1.2}]
+set boost_tap_y [expr {$row_base + 10.0 + 1.2}]
 dict set boost_line DP  [expr {$boost_y + 0.35 * $boost_wf}]
-dict set boost_line DN  [expr {$boost_y + 0.15 * $boost_wf}]
-dict set boost_line SBP [expr {$boost_y - 0.15 * $boost_wf}]
-dict set boost_line SBN [expr {$boost_y - 0.35 * $boost_wf}]
+dict set boost_line DN  [expr {$boost_y - 0.35 * $boost_wf}]
+dict set boost_line SBP [expr {$boost_y + 0.15 * $boost_wf}]
+dict set boost_line SBN [expr {$boost_y - 0.15 * $boost_wf}]
 
 # VDD rail along the bottom, tap rail and IB gate bar along the top, drain and source lines across
 hline m1 0.75 0.5 [expr {$boost_x1 + $boost_end + 1.0}] 1.5

@@ -168,6 +168,41 @@ falls on the IM2 bin (Drawn I core, below). These single-transient runs
 used copies of the crossing's deck with those changes only, and are not kept in the repository. The two-tone bench was not run
 at this crossing.
 
+**Conversion gain under 25 dB at ff, 85 C, 1.71 V with high R and C.** The sign-off corners pair
+fast devices with low R and C, and the front-end had not been run with the passives crossed. At
+that crossing the function bench gave 24.52 dB on I (extracted core) and 24.58 dB on Q, against
+25.16 dB with low R and C. The mixer currents follow V(NN)/R, and V(NN) fell from 0.796 to 0.728 V
+there, because the fast threshold and the smaller constant-gm overdrive of high R both pull it
+down. Copies of the function deck that saved the Q mixer's inner signals (schematic cores) split
+the mixer's 1.34 dB of loss from low to high R and C. The transconductance fell from 2.83 to
+2.20 mS (-2.2 dB), the share of its RF current that reaches the switches rather than the drain
+capacitance fell from 0.72 to 0.66 (-0.8 dB), and the output impedance rose only 1.5 dB against
+the resistors' 2.5 dB, because the 10 kohm bench load does not move. The LNA and balun gained
+0.8 dB. Loads 15% higher gave only 0.42 dB, a switch-gate common mode 0.1 V lower 0.04 dB, and
+held-drop currents 8% higher put the load drop at 0.44 V at ss, -40 C, 1.71 V with low R and C,
+so the drain capacitance, about half of it in the boost units, was the part to cut.
+
+Attempt 1: boost units 20/1 over 2.5 kohm (so the IB pin keeps its headroom), and the boost row's
+drain lines no longer side by side (drain capacitance 110 fF in the extraction, from 137 fF). The
+gain at the crossing was 25.50 dB. The sign-off run raised the IIP2 of Q after trim to +40.7 dBm
+or more on all six points (+37.3 dBm worst before) and that of I to +33.1 dBm worst (+31.9), but
+the IIP2 of I that a perfect real trim reaches fell to +37.7 dBm on tt sample 2 (+39.7 dBm worst
+before), because the I core's code-0 IM2 turned 9 to 14 degrees further off the trim axis at tt.
+A listed miss worse by more than 1 dB, so it was left out. Its first layout also let the rows
+above the boost row move. Magic then extracted the core's devices in another order, which draws
+every fixed-seed mismatch sample of the I core anew (the I DAC's line missed by 0.62 steps on
+ss_cold sample 5, and every I figure changed), so that run compared nothing. The boost row now
+keeps the height and the bottom edges of 10 um fingers over 10.5 um resistors, and the extracted
+netlist keeps its device order, line by line.
+
+Attempt 2, taken: boost units 30/1 over 3.0 kohm, and loads of 1.57 kohm (from 1.45). The drain
+capacitance is 122 fF in the extraction, and the IB pin sits at 0.20 V at ss_cold. In the sign-off
+run on these circuits the crossing gives 25.28 dB (25.94 dB with low R and C), the IIP2 of I after
+trim +33.2 to +42.1 dBm (+31.9 to +43.3 before), of Q +39.3 to +49.8 dBm (+37.3 to +47.3), a
+perfect real trim +41.6 dBm or more on I, which meets its own row, and +39.6 dBm or more on Q
+(+37.2 before). The Q DAC's line stays at 0.68 steps. The switch margin at ff_hot with 1.71 V
+fell from 0.158 to 0.124 V, since the loads drop more (README, Bias).
+
 ## Integration
 
 **Code-dependent drift in the two-tone window.** The circuit starts from the operating point with
